@@ -1,0 +1,144 @@
+=============
+Design review
+=============
+
+1 Review of the plan
+====================
+
+The plan was given, with the requirements, to reviewers who had no part in it, and only faults shown by a failing case were reported. Every finding was checked and the plan was changed.
+
+The findings of the first review are given in the table below. The last column names the test or run of this project that covers each finding. Only step 1 of the build order (the plan, Section 13) is built, so most entries name a later step and the locked row or test that it will add.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - On the 1.08 V core supply the clock pair keeps only about 0.25 V of drain-source voltage at any supply (its level shift plus its own gate-source voltage less the data pair's). With 4 um pairs at 200 uA it sits 8 mV in triode at the slow corner and the tail node falls to about 0.1 V. Even 16 um pairs over a 32/0.5 um mirror leave the tail 6 mV in triode.
+     - serious
+     - The current-mode slices get their own supply VDDC (1.50 V typical, 1.35 V slow). With 8 um pairs and a 32/0.3 um tail every device stays at least 106 mV above saturation at both corners (the plan, Section 5.3). A DC headroom bench fixes the design point before layout.
+     - Later step 8: spec row ``cml2_headroom`` at both current-mode corners.
+   * - 2
+     - Moving the current-mode slices to another supply after the lock would leave their rows in the locked core limits unable to pass, and a new configuration would escape the lock with its pending rows refused. A 1.5 V slice sharing a Metal1 rail with a core row would also short VDD to VDDC.
+     - serious
+     - Two configurations exist from the start, each with a locked limits file, and one locked pending list holds both. Current-mode slices are blocks with a VDDC rail that never abut a core row, and in a column the two domains meet only on a shared VSS rail.
+     - ``signoff run signoff/ritog.toml``, check lock. Later step 11: check lvs of ``ritog_cmldiv8``, where the domains meet.
+   * - 3
+     - Taking the swing as I x R ignores the latch loop gain, which is 1.07 typical and 0.95 slow with 4 um pairs and 1.25 kOhm loads. A latch started at 250 mV settles at 139 mV typical and at 0 mV slow, where it loses its state.
+     - serious
+     - The swing is taken from simulation. A hold-swing bench must keep at least 250 mV single-ended at both corners.
+     - Later step 8: spec row ``cml2_hold_swing`` at both current-mode corners, and check logic of ``ritog_cml2`` at its stated swing.
+   * - 4
+     - Under the CMOS frame an NMOS finger is about 1 um tall, so twelve 4 um pair devices need 48 fingers and more than 24 um before tails and loads. Sized for the swing the slice passes 90 um, and without taps its N+ Activ lies up to 47 um from a tie where LU.b allows 20 um.
+     - serious
+     - Current-mode slices have no NWell, so fingers and loads use the full row height and widths follow from finger counts. Every block ties its own substrate, with the tie spacing of finding 12.
+     - Later steps 8 and 9: check drc (LU.a, LU.b) on every current-mode slice.
+   * - 5
+     - A rotated placement drawn as a tapless two-row block is checked alone, where its wells must be tied inside. LU.b then flags every transistor and LVS finds a floating NWell.
+     - serious
+     - The synthesiser closes every row of every block with end caps that carry ``ntap1`` and ``ptap1``, and the area comparison counts them.
+     - Later step 6: checks drc and lvs on ``ritog_tff2_rot``, ``ritog_tspc2_rot``, ``ritog_div4`` and ``ritog_div4_rot``. Later steps 8 and 11: the same on ``ritog_cml2_rot`` and ``ritog_cmldiv8``.
+   * - 6
+     - A fed-back flip-flop toggles once per input period, so its second-path rate is 1/(tCQ + tsu), about 3.9 GHz for ``sg13g2_dfrbp_1`` from the kit's Liberty. The formula 1/(2(tCQ + tsu)) gave 1.9 GHz, which failed every correct divider and passed a search that reported the output frequency. The self-oscillation frequency, also an output frequency, had the same error.
+     - serious
+     - The second path is 1/(tCQ + tsu) for CMOS and twice the self-oscillation frequency for current mode. The two paths must agree within a factor of 1.5.
+     - Later step 4: the rate cross-check and its unit tests, which feed it a halved and a doubled rate.
+   * - 7
+     - At 0.25 s an input cycle, 24 output periods from three starts over 7 search steps, 3 slews and 2 corners cost 100 to 380 CPU minutes for the rate searches alone. The budget allowed 15, and 2 cores give 120 in all.
+     - serious
+     - A divide run is 4 settling and 8 judged output periods at a time step of 1/100 of the period. CI checks each divider at its specification rate over 3 slews and 2 start states and finds the maximum rate once, for the cross-check. Full searches and the study run in ``make datasheet`` and ``make study``, and the budget is recounted from runs and cycles (the plan, Section 10.4).
+     - ``.ci/run`` step times, printed at every landing.
+   * - 8
+     - The default chain fed the 3 GHz output of ``ritog_cml2`` at the slow corner into a ``ritog_tff2`` rated 2.4 GHz, and no bench drove the whole chain.
+     - serious
+     - The default chain places ``ritog_tspc2`` after the converter, the chain rule is stated (the plan, Section 4.4), and a column bench applies the divide criterion at every stage output.
+     - Later step 11: spec row ``column_divides`` at both current-mode corners.
+   * - 9
+     - The platform's power grid has no macro grid and keeps a 40 um halo around macros, so the column's rails get no via and its supplies stay apart from the core's. LVS of the routed block reports the open supplies.
+     - serious
+     - ``block/`` has its own power-grid script, which sources the platform's, adds a grid reaching the column's supply straps and sets a small halo.
+     - Later step 6: check routed (drc and lvs) with ``ritog_div4`` placed.
+   * - 10
+     - The kit reference needed the routed block three steps before it was built, signoff needs ``[routed]`` as soon as a row cell exists, and the first step held far more than three hours of work and DRC runs.
+     - serious
+     - The routed block with the kit reference follows the first slice. The first step keeps only what the first divider needs, end cap and fill move to the second, and characterisation is split in two.
+     - The build order of the plan, Section 13, followed issue by issue.
+
+The revised plan (two supply domains, a locked specification and pending list) went back for one more review, with the requirements, the first review and the locked files. Its findings, each checked and fixed in the plan or the locked files, are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - A configuration that lists every planned cell from the start fails drc, abutment, lvs, pex, lef and original on each undrawn cell, and the locked pending list has no row for those checks, so CI is red from the first step. The current-mode configuration would not exist when CI ran it, and later its locked liberty and arcs rows would cover nothing because all its slices are blocks.
+     - serious
+     - A configuration lists a cell from the step that draws it, and undrawn cells stand as ``plan:`` rows. ``make test`` runs every configuration that exists, and the current-mode liberty and arcs rows left the locked list.
+     - ``signoff run signoff/ritog.toml``, check lock.
+   * - 12
+     - A linear current-mode divider is about 50 um wide. With ties only in its end caps the pair diffusions at the master-slave junction lie about 25 um from a tie, beyond the 20 um of LU.b, while the earlier rule added a tie only inside a half wider than 36 um.
+     - serious
+     - Consecutive ties along every block row stand at most 36 um apart, and the synthesiser adds a tap column where needed.
+     - Later step 6: check drc on every core block. Later step 8: check drc on ``ritog_cml2`` and ``ritog_cml2_rot``.
+   * - 13
+     - No step built ``ritog_cml2_rot`` or the benches ``divide_cml2``, ``divide_cml2_rot`` and ``mirror_bias``, so their locked rows could never close, and one step held three slices in two configurations.
+     - serious
+     - Step 8 builds the rotated current-mode divider with all its benches, and the former step 9 is split into three steps.
+     - The build order of the plan, Section 13, followed issue by issue.
+   * - 14
+     - The mixed column was judged only with a 25% input edge, so a buffer that loses its swing on a 50% edge under its real load would pass.
+     - moderate
+     - The locked row ``column_divides`` runs at 5, 25 and 50% input edges.
+     - Later step 11: spec row ``column_divides`` over its three slews.
+   * - 15
+     - The column rate rule counted every stage as a divider. A chain with the converter straight after the buffer was rated at 6 GHz, while the converter, rated 3 GHz, saw the full input rate.
+     - moderate
+     - Stage k sees the input rate divided by 2 to the power of the number of dividing stages before it.
+     - Later step 6: unit test of the chain rule on that chain.
+
+2 Second review of the plan
+===========================
+
+The four cases below were found by reading the plan, and nothing was simulated for them in the review. Each fix in the table below is taken into the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The rate benches load a divider with one copy of its own clock pin and leave out the demultiplexer (the plan, Section 6.2). In ``ritog_tspc2`` pin QN is also the feedback node, so a 25 fF demultiplexer clock load through about 3 kOhm adds about 50 ps against 46 ps of slack at 5 GHz. Q2 of ``ritog_div4`` drives both its second stage and a demultiplexer.
+     - serious
+     - Every divider output is buffered from its feedback node, as ``ritog_tff2`` is drawn in step 1 (Q and QN are inverters driven from the slave's latch nodes). A maximum external load is to be stated for every output, QN and Q2 included, and applied in the rate benches when they are built.
+     - Later step 4: spec rows ``tff2_divides`` and ``tff2_divides_from_states`` at the stated load. Later step 5: ``tspc2_divides``. Later step 6: ``div4_divides``.
+   * - 17
+     - At 6 GHz the output period of the current-mode divider is 333 ps and the divide criterion leaves about 67 ps for each transition, so RC must stay below about 30 ps (20 fF at 1.5 kOhm). The slave output carries at least 32 fF of 8 um gates. Widths and current scale together, so the pre-layout 6.4 GHz of the plan, Section 3, can only be the bare divider toggling.
+     - serious
+     - The current-mode output criterion is to be stated in millivolts and time. Pairs, loads and tail current are then sized again against it, with the real load and the headroom limits at both corners, before layout.
+     - Later step 8: spec rows ``cml2_headroom`` and ``cml2_divides`` at both current-mode corners.
+   * - 18
+     - Liberty's separate high and low minimum pulse widths let timing analysis accept a clock faster than the divider's loop can toggle, because the feedback path lies inside the cell.
+     - moderate
+     - Each divider gets a ``min_period`` on CLK, taken from the rate search at the slowest characterised slew and the largest output load, and checked with a divide run.
+     - Later step 3: ``min_period`` in the Liberty of ``ritog_tff2``. Later step 4: the rate search that sets it and a divide run at that period.
+   * - 19
+     - ``ritog column --chain cmlbuf,cml2,cml2,cml2cmos`` wires the first divider's output straight to the clock of the second, which needs a level 0.35 V lower. The second clock pair is left with almost no drain-source voltage and cannot steer the tail current.
+     - serious
+     - Every slice pin gets a level type. The synthesiser inserts ``ritog_cmlbuf`` between current-mode dividers or refuses neighbours whose levels differ, and a column with two ``ritog_cml2`` stages is simulated.
+     - Later step 6: unit test of the synthesiser's level rule. Later step 11: simulation of a column with two ``ritog_cml2`` stages.
+
+The last column of each table is kept up to date as the steps of the build order land.

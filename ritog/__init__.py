@@ -1,0 +1,7 @@
+# ==============================================================
+# __init__.py  Ritog divider slices for IHP SG13G2
+# ==============================================================
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent

@@ -1,0 +1,35 @@
+# ==============================================================
+# cli.py  The command ritog
+# ==============================================================
+
+import importlib
+import sys
+
+# subcommand: (module, one-line help)
+COMMANDS = {
+    "rules": ("ritog.rules",     "write rules/sg13g2.tsv from the kit's DRC deck"),
+    "gds":   ("ritog.build",     "draw every slice into build/gds"),
+    "lef":   ("ritog.views.lef", "write the LEF abstracts from the GDS"),
+}
+
+
+def usage():
+    lines = ["usage: ritog COMMAND [ARGS]", ""]
+    lines += [f"  {name:<8} {text}" for name, (_, text) in COMMANDS.items()]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] in ("-h", "--help", "help"):
+        print(usage())
+        return 0
+    if argv[0] not in COMMANDS:
+        print(f"ritog: unknown command {argv[0]!r}\n{usage()}", file=sys.stderr)
+        return 2
+    module = importlib.import_module(COMMANDS[argv[0]][0])
+    return module.main(argv[1:]) or 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
