@@ -1,0 +1,53 @@
+# Ritog
+
+Ritog is a library of pitch-matched clock-divider slices for IHP SG13G2. Every
+slice is drawn in Python on `klayout.db`, with no PCell, from a rule table whose
+values are read from the kit's KLayout DRC deck. A slice is one kit row high,
+abuts the kit's own cells and stacks into divider columns.
+
+## 1 Commands
+
+The two commands of the project are given below.
+
+| Command | Does |
+|---|---|
+| `make` | draws every slice into `build/gds` and writes its LEF to `build/lef` |
+| `make test` | runs the unit tests, rebuilds every slice from source, runs `signoff run` on each configuration and prints the open items of `signoff/pending`, with the time of each step |
+
+`make rules` regenerates `rules/sg13g2.tsv` from the kit's deck. `make gds`
+never does, so that a patched table reaches the layout. `.ci/run` installs the
+Debian and PyPI packages that the project uses and then runs `make test`.
+
+## 2 Tools
+
+The project needs the tools below. The machine image provides them, and
+`.ci/run` refuses to go on without them.
+
+| Tool | Use |
+|---|---|
+| `signoff` | sign-off of the library: DRC, abutment, LVS, extraction, LEF, originality, Liberty and the specification's rows |
+| KLayout with its Python module | drawing, and the kit's DRC deck under `signoff` |
+| Magic, Netgen | extraction and LVS under `signoff` |
+| ngspice 45 | simulation under `signoff` and in the project's benches |
+| IHP SG13G2 under `$PDK_ROOT` | rules, models and the kit's cells |
+
+`signoff run` ends with one verdict line. Only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`,
+which lists every unmet figure and every part of the plan not built yet.
+
+## 3 Layout
+
+| Path | Holds |
+|---|---|
+| `ritog/rules.py`, `rules/sg13g2.tsv` | the rule table and its generator |
+| `ritog/layers.py` | the kit's layer names and GDS numbers |
+| `ritog/derived.py` | every drawn dimension, derived from the table |
+| `ritog/frame.py` | the slice frame and its routing lanes |
+| `ritog/draw/` | primitives and the column compactor |
+| `ritog/slices/` | one generator a slice |
+| `ritog/views/` | the LEF writer |
+| `cells/` | hand-written CDL |
+| `lef/` | committed LEF, equal to the rebuilt one |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | unit tests; `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
+| `doc/` | design notes and the design review |
