@@ -48,6 +48,12 @@ class Derived:
     via1_in_m2:        int   # Mn.c
     via1_in_m2_end:    int   # M2.c1
     m2_area:           int   # Mn.d, nm2
+    # via 2 and metal 3
+    via2:              int   # Vn.a
+    via2_space:        int   # Vn.b
+    via2_in_metal:     int   # Vn.c
+    via2_in_metal_end: int   # Vn.c1
+    via2_in_m3_end:    int   # M3.c1
     # implants and wells
     psd_width:         int   # pSD.a
     psd_over_pactiv:   int   # pSD.c
@@ -103,6 +109,16 @@ class Derived:
         return self.via1 + 2 * self.via1_in_m2_end
 
     @property
+    def via2_pad_long(self):
+        """Metal along a via 2, endcaps: Vn.a, Vn.c1, M3.c1."""
+        return self.via2 + 2 * max(self.via2_in_metal_end, self.via2_in_m3_end)
+
+    @property
+    def via2_pad_short(self):
+        """Metal across a via 2, at least its width: Vn.a, Vn.c, Mn.a."""
+        return max(self.via2 + 2 * self.via2_in_metal, self.m2_width)
+
+    @property
     def m2_pad_short(self):
         """Metal 2 across a via, at least its width: V1.a, Mn.c, Mn.a."""
         return max(self.via1 + 2 * self.via1_in_m2, self.m2_width)
@@ -130,6 +146,9 @@ def derive(rules=None):
         m2_width=value("Mn.a"), m2_space=value("Mn.b"),
         via1_in_m2=value("Mn.c"), via1_in_m2_end=value("M2.c1"),
         m2_area=area("Mn.d"),
+        via2=value("Vn.a"), via2_space=value("Vn.b"),
+        via2_in_metal=value("Vn.c"), via2_in_metal_end=value("Vn.c1"),
+        via2_in_m3_end=value("M3.c1"),
         psd_width=value("pSD.a"), psd_over_pactiv=value("pSD.c"),
         psd_over_ptap=value("pSD.c1"), psd_to_nactiv=value("pSD.d"),
         psd_to_ntap=value("pSD.d1"), psd_over_pgate=value("pSD.i"),

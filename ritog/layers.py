@@ -16,6 +16,10 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "pSD":        (14, 0),
     "Via1":       (19, 0),
+    "Via2":       (29, 0),
+    "Metal3":     (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
     "SalBlock":   (28, 0),
     "NWell":      (31, 0),
     "TEXT":       (63, 0),
@@ -25,8 +29,8 @@ LAYERS = {
 }
 
 # metals in stack order, with the cut below each
-METALS = ["Metal1", "Metal2"]
-CUT_BELOW = {"Metal1": "Cont", "Metal2": "Via1"}
+METALS = ["Metal1", "Metal2", "Metal3"]
+CUT_BELOW = {"Metal1": "Cont", "Metal2": "Via1", "Metal3": "Via2"}
 
 
 def gds_number(name):

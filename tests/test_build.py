@@ -36,7 +36,7 @@ def test_tff2_devices(drawn):
     layout.read(str(drawn / "ritog_tff2.gds"))
     cell = layout.cell("ritog_tff2")
     gates = (region(cell, layout, "GatPoly") & region(cell, layout, "Activ")).merged()
-    assert gates.count() == 28
+    assert gates.count() == 26
     outline = region(cell, layout, "prBoundary").bbox()
     assert outline.left == 0 and outline.bottom == 0
     assert outline.height() == FRAME.height and outline.width() % FRAME.site == 0

@@ -37,6 +37,8 @@ def spacing_table(rules):
         ("Metal1", "Metal1"):   rules.m1_space,
         ("Via1", "Via1"):       rules.via1_space,
         ("Metal2", "Metal2"):   rules.m2_space,
+        ("Via2", "Via2"):       rules.via2_space,
+        ("Metal3", "Metal3"):   rules.m2_space,
     }
     table.update({(b, a): space for (a, b), space in table.items()})
     return table
@@ -44,7 +46,7 @@ def spacing_table(rules):
 
 # Half the same-layer space, kept clear of the cell's side edges
 EDGE_LAYERS = {"Activ": "Activ", "GatPoly": "GatPoly", "Cont": "Cont", "PolyCont": "Cont",
-               "Metal1": "Metal1", "Via1": "Via1", "Metal2": "Metal2"}
+               "Metal1": "Metal1", "Via1": "Via1", "Metal2": "Metal2", "Via2": "Via2", "Metal3": "Metal3"}
 
 
 def exempt(first, second):
@@ -74,15 +76,18 @@ class Column:
     ends:   dict = field(default_factory=dict)
     n_run:  object = None
     p_run:  object = None
+    widths: dict = field(default_factory=dict)
 
 
 @dataclass
 class Wire:
-    layer: str
-    lane:  str
-    net:   str
-    first: str
-    last:  str
+    layer:      str
+    lane:       str
+    net:        str
+    first:      str
+    last:       str
+    first_dx:   int | None = None
+    last_dx:    int | None = None
 
 
 class Row:
@@ -121,7 +126,7 @@ class Row:
             current = None
         elif current is None or (contact and last == "contact"):
             self.run_count += 1
-            current = (side, self.run_count, self.n_width if side == "n" else self.p_width)
+            current = (side, self.run_count)
         if side == "n":
             self.n_run = current
         else:
@@ -129,7 +134,11 @@ class Row:
         return current
 
     def _extent(self, run):
-        side, _, width = run
+        """(bottom, top) of a run's diffusion at the widths now set."""
+        side = run[0]
+        return self._span(side, self.n_width if side == "n" else self.p_width)
+
+    def _span(self, side, width):
         plan = self.plan
         if side == "n":
             if plan.n_bottom + width > plan.n_top:
@@ -182,6 +191,7 @@ class Row:
         rails; reach extends a strap into lanes; vias puts a via at each lane."""
         rules, plan = self.rules, self.plan
         column = Column(name, "contact", align=align)
+        column.widths = {"n": self.n_width, "p": self.p_width}
         column.n_run = self._run("n", n is not None, contact=n not in (None, INTERNAL))
         column.p_run = self._run("p", p is not None, contact=p not in (None, INTERNAL))
         strap_half, half_cont = rules.m1_width // 2, rules.cont // 2
@@ -260,6 +270,7 @@ class Row:
         """A gate column. pads: (piece, lane, dx, via) with piece 'n', 'p' or 'np'."""
         rules, plan = self.rules, self.plan
         column = Column(name, "gate", align=align)
+        column.widths = {"n": self.n_width, "p": self.p_width}
         column.n_run, column.p_run = self._run("n", n is not None), self._run("p", p is not None)
         if n is not None and p is not None and n == p:
             pieces = {"np": (n, [column.n_run, column.p_run])}
@@ -307,6 +318,7 @@ class Row:
         """A Metal1 bar pin at its own column, from lane low to lane high."""
         rules, plan = self.rules, self.plan
         column = Column(name, "pin", align=align)
+        column.widths = {"n": self.n_width, "p": self.p_width}
         column.n_run, column.p_run = self._run("n", False), self._run("p", False)
         reach = {lane: rules.via1_pad_short // 2 if lane in ("BL", "TL") else rules.via1_pad_long // 2
                  for lane in plan.lanes}
@@ -342,6 +354,30 @@ class Row:
             if lane not in ends or ends[lane][1] != net:
                 raise RowError(f"{self.name}: {name} has no {net} end in lane {lane}")
         self.wires.append(Wire(layer, lane, net, first, last))
+
+    def merge_pads(self):
+        """Join same-net Metal1 pads of one column that lie closer than M1.b, leaving no notch."""
+        space = self.rules.m1_space
+        for column in self.columns:
+            merged = True
+            while merged:
+                merged = False
+                pads = [shape for shape in column.shapes if shape.layer == "Metal1"]
+                for first in pads:
+                    for second in pads:
+                        if first is second or first.net != second.net:
+                            continue
+                        a, b = first.box, second.box
+                        same_x = a.left == b.left and a.right == b.right
+                        gap = max(a.bottom - b.top, b.bottom - a.top)
+                        if same_x and 0 < gap < space:
+                            column.shapes.remove(first)
+                            column.shapes.remove(second)
+                            column.shapes.append(Shape("Metal1", a + b, first.net))
+                            merged = True
+                            break
+                    if merged:
+                        break
 
     def column(self, name):
         for column in self.columns:
@@ -386,17 +422,23 @@ class Row:
     # ----------------------------------------------------------
 
     def runs(self):
-        """{run: (left, right)} of every diffusion run, from its columns."""
+        """{run: [(left, right, bottom, top)]} of every diffusion run, column by column, left to right."""
         found = {}
         for column in self.columns:
             for shape in column.shapes:
                 if shape.layer == "Activ":
                     (run,) = shape.runs
-                    left, right = column.x + shape.box.left, column.x + shape.box.right
-                    if run in found:
-                        left, right = min(left, found[run][0]), max(right, found[run][1])
-                    found[run] = (left, right)
-        return found
+                    found.setdefault(run, []).append((column.x + shape.box.left, column.x + shape.box.right,
+                                                      shape.box.bottom, shape.box.top))
+        return {run: sorted(boxes) for run, boxes in found.items()}
+
+    def diffusion(self, boxes):
+        """A run's Activ: each column's box, joined to the next at the smaller of the two widths."""
+        drawn = [box(*corners[:2], *corners[2:]) for corners in
+                 [(left, bottom, right, top) for left, right, bottom, top in boxes]]
+        for (l0, r0, b0, t0), (l1, r1, b1, t1) in zip(boxes, boxes[1:]):
+            drawn.append(box(r0, max(b0, b1), l1, min(t0, t1)))
+        return drawn
 
     def shapes(self):
         """Every shape and label of the placed row, in cell coordinates."""
@@ -411,16 +453,22 @@ class Row:
                 layer = "Cont" if shape.layer == "PolyCont" else shape.layer
                 shapes.append(Shape(layer, shape.box.moved(column.x, 0), shape.net))
             labels += [Label(label.layer, label.text, label.x + column.x, label.y) for label in column.labels]
-        for run, (left, right) in self.runs().items():
-            bottom, top = self._extent(run)
-            shapes.append(Shape("Activ", box(left, bottom, right, top), None))
+        for run, boxes in self.runs().items():
+            shapes += [Shape("Activ", piece, None) for piece in self.diffusion(boxes)]
+        table = spacing_table(rules)
         for wire in self.wires:
             first, last = self.column(wire.first), self.column(wire.last)
-            x0 = first.x + first.ends[wire.lane][0]
-            x1 = last.x + last.ends[wire.lane][0]
+            x0 = first.x + (first.ends[wire.lane][0] if wire.first_dx is None else wire.first_dx)
+            x1 = last.x + (last.ends[wire.lane][0] if wire.last_dx is None else wire.last_dx)
             y = plan.lanes[wire.lane]
             height = rules.m1_width if wire.layer == "Metal1" else rules.m2_width
-            shapes.append(Shape(wire.layer, centred((x0 + x1) // 2, y, abs(x1 - x0), height), wire.net))
+            drawn = Shape(wire.layer, centred((x0 + x1) // 2, y, abs(x1 - x0), height), wire.net)
+            reach = drawn.box.enlarged(table[(wire.layer, wire.layer)] - 1, table[(wire.layer, wire.layer)] - 1)
+            for other in shapes:
+                if other.layer == wire.layer and other.net != wire.net and other.box.overlaps(reach):
+                    raise RowError(f"{self.name}: the {wire.net} wire in lane {wire.lane} from {wire.first} "
+                                   f"to {wire.last} runs into {other.net} at {other.box}")
+            shapes.append(drawn)
         return shapes, labels
 
 

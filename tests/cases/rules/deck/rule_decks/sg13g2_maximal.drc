@@ -9,3 +9,4 @@ Cont.not_inside(Activ).output("Cnt.g", "Cont must be within Activ or GatPoly")
 def output(*args)
 end
 Metal2.enclosing(Via1, 0.05.um).output("M2.c1", "Min. Metal2 endcap enclosure of Via1 = 0.05")
+Metal3.enclosing(Via2, 0.05.um).output("M3.c1", "Min. Metal3 endcap enclosure of Via2 = 0.05")

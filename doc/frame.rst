@@ -1,0 +1,98 @@
+===========================
+Slice frame and first slices
+===========================
+
+1 Frame
+=======
+
+Every CMOS slice is one row of the kit's ``CoreSite`` high and a whole number
+of sites wide, so that it abuts the kit's standard cells and its own kind in
+any flip. The frame is held in ``ritog/frame.py`` and is checked against the
+rule table each time a slice is drawn. Its values are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Site
+     - ``CoreSite``, 0.48 um by 3.78 um
+   * - Height
+     - 9 Metal1 tracks of 0.42 um, 3.78 um
+   * - Width
+     - a whole number of sites, set by the column compactor
+   * - Rails
+     - Metal1, 0.44 um wide, centred on the bottom edge (VSS) and the top edge (VDD), across the whole width
+   * - NWell
+     - y from 1.75 um to 4.17 um, 0.24 um past each side edge
+   * - pSD over the PMOS
+     - y from 1.76 um to 3.60 um, 0.07 um past each side edge
+   * - Signal pins
+     - Metal1, each covering at least two crossings of a Metal1 track (y = k x 0.42 um) and a Metal2 track (x = 0.24 um + k x 0.48 um)
+   * - Boundary
+     - ``prBoundary`` (189/4) equal to the outline
+
+2 Device rows and lanes
+=======================
+
+Between the rails a slice holds an NMOS row, a PMOS row and three gate-contact
+lanes: BL under the NMOS, ML between the rows and TL over the PMOS. Metal2 runs
+along BL, ML and TL and along three more lanes over the rows (N1, P1 and P2).
+Every edge of a row and every lane is derived from the rule table in
+``ritog/frame.py`` (class ``Plan``), so a changed rule moves them. A gate shared
+by both rows is contacted in ML. A gate contacted in BL or TL leaves ML free
+for Metal1 wires and straps. Source and drain straps are vertical Metal1, and a
+strap that carries a net between the rows runs through ML.
+
+Devices are placed as columns (a contact column or a gate column) by the
+compactor of ``ritog/draw/row.py``, which gives each column the least x that
+keeps its shapes at the rule table's spacings from every column before it.
+Two contact columns in a row never share a diffusion.
+
+3 Tap policy
+============
+
+CMOS row slices carry no tie. ``ritog_tap`` is two sites wide and holds one
+``ntap1`` under VDD and one ``ptap1`` under VSS, each an Activ strip from edge
+to edge with one contact centred on each site, where the kit's row cells put
+theirs, so that the ties of two rows sharing a rail meet contact for contact.
+Latch-up rule LU.b allows 20 um from any N+ Activ to a substrate tie, so a row
+carries a tap slice or an end cap at least every 36 um. Blocks tie their own
+wells.
+
+4 ritog_tff2
+============
+
+``ritog_tff2`` is the static CMOS master-slave toggle flip-flop, a divider by
+2 on the falling edge of CLK. The master latch is transparent while CLK is
+high. Each latch is a transmission gate with a clocked feedback inverter, and
+each half has its own two-inverter clock buffer. The slave's inner node is fed
+back to the master's input as D, and both outputs are inverters driven from
+the slave's latch nodes, so that a load on Q or QN stays off the loop. Its
+ports are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock, Q toggles on its falling edge
+   * - Q
+     - output
+     - divided clock
+   * - QN
+     - output
+     - divided clock, inverted
+   * - VDD, VSS
+     - supply
+     - 1.20 V typical, 1.08 V slow
+
+The input gate's NMOS shares its gate column with the feedback inverter's
+PMOS, and the feedback NMOS with the input PMOS, so that no gate is split
+between the rows. The transmission gate's two diffusions then lie in two
+columns, joined on Metal2. The linear placement draws master and slave side
+by side in one row, with the forward wire on lane N1 and the feedback wire on
+lane P1. Its width and area are those of ``lef/ritog.lef``.

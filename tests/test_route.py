@@ -1,0 +1,51 @@
+# ==============================================================
+# test_route.py  Lane router of the slice rows
+# ==============================================================
+
+import pytest
+
+from ritog.derived import derive
+from ritog.draw.route import Router
+from ritog.draw.row import Row, RowError, Wire
+from ritog.frame import FRAME
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return derive()
+
+
+def chain(rules):
+    """Two inverters, the first one's output wired to the second one's gate by the router."""
+    row = Row("test", rules, FRAME).widths(600, 900)
+    row.contact("s1", "VSS", "VDD", supply=True)
+    row.gate("g1", "A", "A", pads=[("np", "ML", 0, False)])
+    row.contact("y1", "Y", "Y", through=True)
+    row.gate("g0", "B", "B", pads=[("np", "ML", 0, False)])
+    row.contact("s2", "VSS", "VDD", supply=True)
+    row.gate("g2", "Y", "Y", pads=[("np", "BL", 0, False)])
+    row.contact("y2", "Z", "Z", through=True)
+    return row
+
+
+def test_route_joins_terminals(rules):
+    row = chain(rules)
+    (net, pair, choice), = Router(row).route({"Y": ["y1", "g2"]})
+    assert choice.layer == "Metal2"
+    shapes, _ = row.place().shapes()
+    trunk = [shape for shape in shapes if shape.layer == "Metal2" and shape.net == "Y"]
+    assert trunk and any(shape.box.width() > rules.gate_to_cont for shape in trunk)
+
+
+def test_route_refuses_unknown_terminal(rules):
+    row = chain(rules)
+    with pytest.raises(RowError, match="no end for net Y"):
+        Router(row).route({"Y": ["y1", "g1"]})
+
+
+def test_route_takes_metal3_when_metal2_is_full(rules):
+    row = chain(rules)
+    for lane in row.plan.lanes:
+        row.wires.append(Wire("Metal2", lane, "X", "g0", "s2", 0, 0))
+    (net, pair, choice), = Router(row).route({"Y": ["y1", "g2"]})
+    assert choice.layer == "Metal3"
