@@ -123,7 +123,7 @@ The four cases below were found by reading the plan, and nothing was simulated f
    * - 16
      - The rate benches load a divider with one copy of its own clock pin and leave out the demultiplexer (the plan, Section 6.2). In ``ritog_tspc2`` pin QN is also the feedback node, so a 25 fF demultiplexer clock load through about 3 kOhm adds about 50 ps against 46 ps of slack at 5 GHz. Q2 of ``ritog_div4`` drives both its second stage and a demultiplexer.
      - serious
-     - Every divider output is buffered from its feedback node, as ``ritog_tff2`` is drawn in step 1 (Q and QN are inverters driven from the slave's latch nodes). A maximum external load is to be stated for every output, QN and Q2 included, and applied in the rate benches when they are built.
+     - Every divider output is buffered from its feedback node, as ``ritog_tff2`` is drawn in step 1 (Q and QN are inverters driven from the slave's latch nodes). On the extracted ``ritog_tff2`` of step 1 at the typical corner, 25 fF on QN leaves the loop dividing by 2 at 2.5 and 3.0 GHz but takes QN's high level down to 0.63 and 0.48 of VDD inside the judged window, so the case holds for the outputs. A maximum external load is to be stated for every output, QN and Q2 included, its output inverter sized for it, and the load applied in the rate benches when they are built.
      - Later step 4: spec rows ``tff2_divides`` and ``tff2_divides_from_states`` at the stated load. Later step 5: ``tspc2_divides``. Later step 6: ``div4_divides``.
    * - 17
      - At 6 GHz the output period of the current-mode divider is 333 ps and the divide criterion leaves about 67 ps for each transition, so RC must stay below about 30 ps (20 fF at 1.5 kOhm). The slave output carries at least 32 fF of 8 um gates. Widths and current scale together, so the pre-layout 6.4 GHz of the plan, Section 3, can only be the bare divider toggling.

@@ -36,8 +36,9 @@ rule table each time a slice is drawn. Its values are given in the table below.
 =======================
 
 Between the rails a slice holds an NMOS row, a PMOS row and three gate-contact
-lanes: BL under the NMOS, ML between the rows and TL over the PMOS. Metal2 runs
-along BL, ML and TL and along three more lanes over the rows (N1, P1 and P2).
+lanes: BL under the NMOS, ML between the rows and TL over the PMOS. Metal2 and
+Metal3 run along BL, ML and TL and along three more lanes over the rows (N1,
+P1 and P2).
 Every edge of a row and every lane is derived from the rule table in
 ``ritog/frame.py`` (class ``Plan``), so a changed rule moves them. A gate shared
 by both rows is contacted in ML. A gate contacted in BL or TL leaves ML free
@@ -64,12 +65,14 @@ wells.
 ============
 
 ``ritog_tff2`` is the static CMOS master-slave toggle flip-flop, a divider by
-2 on the falling edge of CLK. The master latch is transparent while CLK is
-high. Each latch is a transmission gate with a clocked feedback inverter, and
-each half has its own two-inverter clock buffer. The slave's inner node is fed
-back to the master's input as D, and both outputs are inverters driven from
-the slave's latch nodes, so that a load on Q or QN stays off the loop. Its
-ports are given in the table below.
+2 on the falling edge of CLK. One clock buffer (CLK to CKN to CKP) drives both
+latches. The master latch is transparent while CLK is high. Each latch is a
+transmission gate with a clocked feedback inverter, followed by a forward
+inverter. The master's input D is an inverter of the slave's output S2, so
+that a driven node and not the slave's latch node charges the master's
+transmission gate. Q and QN are inverters of the slave's two latch nodes, so
+that a load on them stays off the loop. Its ports are given in the table
+below.
 
 .. list-table::
    :header-rows: 1
@@ -93,6 +96,8 @@ ports are given in the table below.
 The input gate's NMOS shares its gate column with the feedback inverter's
 PMOS, and the feedback NMOS with the input PMOS, so that no gate is split
 between the rows. The transmission gate's two diffusions then lie in two
-columns, joined on Metal2. The linear placement draws master and slave side
-by side in one row, with the forward wire on lane N1 and the feedback wire on
-lane P1. Its width and area are those of ``lef/ritog.lef``.
+columns. The linear placement draws clock buffer, master, slave and output
+stage side by side in one row. The forward wire MB runs on Metal2 lanes N1
+and P1. The lane router of ``ritog/draw/route.py`` places the clocks and the
+fed-back D on Metal2 or Metal3 lanes. Its width and area are those of
+``lef/ritog.lef``.

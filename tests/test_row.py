@@ -77,3 +77,16 @@ def test_nmos_too_wide(rules):
     row = Row("test", rules, FRAME).widths(2000, 900)
     with pytest.raises(RowError, match="does not fit"):
         row.contact("first", "A", "A", through=True)
+
+
+def test_inverter_fingers(rules):
+    row = Row("test", rules, FRAME).widths(600, 900)
+    row.inverter("inv", "A", "Y", fingers=3, lane="BL")
+    shapes, _ = row.place().shapes()
+    import klayout.db as db
+    gates = db.Region([s.box for s in shapes if s.layer == "GatPoly"]) & db.Region([s.box for s in shapes if s.layer == "Activ"])
+    assert gates.merged().count() == 6
+    kinds = [column.kind for column in row.columns]
+    assert kinds == ["contact", "gate"] * 3 + ["contact"]
+    with pytest.raises(RowError):
+        Row("test", rules, FRAME).widths(600, 900).inverter("bad", "A", "Y", fingers=0)

@@ -314,6 +314,24 @@ class Row:
         self.columns.append(column)
         return column
 
+    def inverter(self, name, gate, out, fingers=1, lane="ML", supply_first=True):
+        """An inverter of several fingers: supply and output contacts alternate
+        between gates, so that every second contact is the output."""
+        if fingers < 1:
+            raise RowError(f"{self.name}/{name}: an inverter needs a finger")
+        nets = [("VSS", "VDD"), (out, out)]
+        if not supply_first:
+            nets.reverse()
+        for index in range(fingers + 1):
+            n, p = nets[index % 2]
+            if (n, p) == ("VSS", "VDD"):
+                self.contact(f"{name}_c{index}", n, p, supply=True)
+            else:
+                self.contact(f"{name}_c{index}", n, p, through=True)
+            if index < fingers:
+                self.gate(f"{name}_g{index}", gate, gate, pads=[("np", lane, 0, False)])
+        return self
+
     def pin(self, name, net, low, high, lanes=(), align=True):
         """A Metal1 bar pin at its own column, from lane low to lane high."""
         rules, plan = self.rules, self.plan
