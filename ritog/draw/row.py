@@ -4,8 +4,6 @@
 
 from dataclasses import dataclass, field
 
-import klayout.db as db
-
 from ritog.draw import primitives
 from ritog.draw.shapes import Label, Shape, box, centred
 from ritog.frame import Plan
