@@ -90,3 +90,18 @@ def test_inverter_fingers(rules):
     assert kinds == ["contact", "gate"] * 3 + ["contact"]
     with pytest.raises(RowError):
         Row("test", rules, FRAME).widths(600, 900).inverter("bad", "A", "Y", fingers=0)
+
+
+def test_wide_contact_keeps_gate_poly_clear(rules):
+    import klayout.db as db
+    row = Row("test", rules, FRAME)
+    row.widths(600, 900).contact("supply", "VSS", "VDD", supply=True)
+    row.widths(300, 450).gate("g", "A", "A", pads=[("np", "BL", 0, False)])
+    row.widths(600, 900).contact("out", "Y", "Y", through=True)
+    shapes, _ = row.place().shapes()
+    poly = db.Region([shape.box for shape in shapes if shape.layer == "GatPoly"])
+    activ = db.Region([shape.box for shape in shapes if shape.layer == "Activ"]).merged()
+    plan = row.plan
+    beyond = activ & db.Region(db.Box(-10000, plan.n_bottom + 300, 10000, plan.n_top))
+    assert not beyond.is_empty()
+    assert poly.separation_check(beyond, rules.poly_to_activ).is_empty()

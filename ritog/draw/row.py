@@ -405,6 +405,25 @@ class Row:
     # Placement
     # ----------------------------------------------------------
 
+    def _beside_gate(self, before, first, column, second):
+        """Where a gate's poly meets a wider diffusion of its own run, the part of that
+        diffusion above or below the gate's own still keeps Gat.d from the poly."""
+        if {first.layer, second.layer} != {"GatPoly", "Activ"}:
+            return []
+        poly_column, activ = (before, second) if first.layer == "GatPoly" else (column, first)
+        (run,) = activ.runs
+        own = [shape.box for shape in poly_column.shapes if shape.layer == "Activ" and run in shape.runs]
+        if not own:
+            return []
+        low, high = min(piece.bottom for piece in own), max(piece.top for piece in own)
+        area = activ.box
+        pieces = []
+        if area.bottom < low:
+            pieces.append(box(area.left, area.bottom, area.right, min(low, area.top)))
+        if area.top > high:
+            pieces.append(box(area.left, max(high, area.bottom), area.right, area.top))
+        return [(first.box, piece) if first.layer == "GatPoly" else (piece, second.box) for piece in pieces]
+
     def place(self):
         """Give every column the least x that keeps it clear of the columns before it."""
         rules, table, grid = self.rules, spacing_table(self.rules), self.rules.grid
@@ -416,12 +435,15 @@ class Row:
                 for first in before.shapes:
                     for second in column.shapes:
                         space = table.get((first.layer, second.layer))
-                        if space is None or exempt(first, second):
+                        if space is None:
                             continue
-                        gap_y = max(first.box.bottom - second.box.top, second.box.bottom - first.box.top)
-                        if gap_y >= space:
-                            continue
-                        x = max(x, before.x + first.box.right + space - second.box.left)
+                        pairs = [(first.box, second.box)]
+                        if exempt(first, second):
+                            pairs = self._beside_gate(before, first, column, second)
+                        for left, right in pairs:
+                            gap_y = max(left.bottom - right.top, right.bottom - left.top)
+                            if gap_y < space:
+                                x = max(x, before.x + left.right + space - right.left)
             x = -(-x // grid) * grid
             if column.align:
                 site, offset = self.frame.site, self.frame.site // 2

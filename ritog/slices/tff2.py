@@ -12,9 +12,9 @@ SIZES = {
     "clock1":   (600, 900),
     "clock2":   (600, 900),
     "feedback": (600, 900),
-    "output":   (600, 900),
-    "master":   {"pass": (600, 900), "keep": (600, 900), "forward": (600, 900)},
-    "slave":    {"pass": (600, 900), "keep": (600, 900), "forward": (600, 900)},
+    "output":   (500, 750),
+    "master":   {"pass": (600, 900), "keep": (300, 450), "forward": (600, 900)},
+    "slave":    {"pass": (600, 900), "keep": (300, 450), "forward": (600, 900)},
 }
 
 
