@@ -42,12 +42,17 @@ def test_contacts_in_a_row_break_the_diffusion(rules):
     assert left_b - right_a >= rules.activ_space
 
 
-def test_narrow_gate_between_wide_contacts(rules):
+def narrow_gate(rules, gate_widths, lane):
+    """A gate narrower than the contacts on both sides of it."""
     row = Row("test", rules, FRAME)
     row.widths(600, 900).contact("supply", "VSS", "VDD", supply=True)
-    row.widths(420, 420).gate("g", "A", "A", pads=[("np", "ML", 0, False)])
+    row.widths(*gate_widths).gate("g", "A", "A", pads=[("np", lane, 0, False)])
     row.widths(600, 900).contact("out", "Y", "Y", through=True)
-    shapes, _ = row.place().shapes()
+    return row
+
+
+def test_narrow_gate_between_wide_contacts(rules):
+    shapes, _ = narrow_gate(rules, (420, 420), "ML").place().shapes()
     import klayout.db as db
     activ = db.Region([shape.box for shape in shapes if shape.layer == "Activ"]).merged()
     assert activ.notch_check(rules.activ_space).is_empty()
@@ -94,10 +99,7 @@ def test_inverter_fingers(rules):
 
 def test_wide_contact_keeps_gate_poly_clear(rules):
     import klayout.db as db
-    row = Row("test", rules, FRAME)
-    row.widths(600, 900).contact("supply", "VSS", "VDD", supply=True)
-    row.widths(300, 450).gate("g", "A", "A", pads=[("np", "BL", 0, False)])
-    row.widths(600, 900).contact("out", "Y", "Y", through=True)
+    row = narrow_gate(rules, (300, 450), "BL")
     shapes, _ = row.place().shapes()
     poly = db.Region([shape.box for shape in shapes if shape.layer == "GatPoly"])
     activ = db.Region([shape.box for shape in shapes if shape.layer == "Activ"]).merged()

@@ -9,6 +9,9 @@ from ritog.draw.shapes import Shape, centred
 
 LAYERS = ("Metal2", "Metal3")
 
+# Search nodes tried before the router gives up
+TRIES = 20000
+
 
 @dataclass
 class Choice:
@@ -68,14 +71,17 @@ class Router:
             raise RowError(f"{self.row.name}: {name} has no end for net {net}")
         return lanes
 
+    def _nearest(self, name, net, lane):
+        """The end of a terminal nearest a lane."""
+        return min(self._ends(name, net), key=lambda other: abs(self.order.index(other) - self.order.index(lane)))
+
     def _choice(self, net, terminals, layer, lane):
         positions = [self.index[name] for name in terminals]
         cells, cost = {}, 0
         for position in range(min(positions), max(positions) + 1):
             cells[(layer, lane, position)] = net
         for name in terminals:
-            position, ends = self.index[name], self._ends(name, net)
-            end = min(ends, key=lambda other: abs(self.order.index(other) - self.order.index(lane)))
+            position, end = self.index[name], self._nearest(name, net, lane)
             low, high = sorted((self.order.index(end), self.order.index(lane)))
             for step in range(low, high + 1):
                 cells[(layer, self.order[step], position)] = net
@@ -98,9 +104,11 @@ class Router:
             pieces += [(net, pair) for pair in zip(ordered, ordered[1:])]
         span = lambda piece: self.index[piece[1][1]] - self.index[piece[1][0]]
         pending = sorted(pieces, key=lambda piece: -span(piece))
+        self.tries = 0
         found = self._search(pending, dict(self.taken), [])
         if found is None:
-            raise RowError(f"{self.row.name}: no lane assignment routes {', '.join(sorted(nets))}")
+            raise RowError(f"{self.row.name}: no lane assignment routes {', '.join(sorted(nets))}"
+                           + (f" within {TRIES} tries" if self.tries >= TRIES else ""))
         for net, pair, choice in found:
             self._draw(net, list(pair), choice)
         return found
@@ -108,6 +116,9 @@ class Router:
     def _search(self, pending, taken, chosen):
         if not pending:
             return chosen
+        self.tries += 1
+        if self.tries >= TRIES:
+            return None
         (net, pair), rest = pending[0], pending[1:]
         candidates = [self._choice(net, list(pair), layer, lane) for layer in LAYERS for lane in self.order]
         for choice in sorted(candidates, key=lambda choice: choice.cost):
@@ -134,14 +145,10 @@ class Router:
         placed = {}
         for name in terminals:
             column = row.column(name)
-            ends = self._ends(name, net)
-            end = min(ends, key=lambda other: abs(self.order.index(other) - self.order.index(choice.lane)))
+            end = self._nearest(name, net, choice.lane)
             dx = column.ends[end][0]
             y_end, y_trunk = lanes[end], lanes[choice.lane]
-            if column.kind == "contact" or column.kind == "pin":
-                upright = y_end not in edges
-            else:
-                upright = False
+            upright = column.kind in ("contact", "pin") and y_end not in edges
             width, height = ((rules.via1_pad_short, rules.via1_pad_long) if upright
                              else (rules.via1_pad_long, rules.via1_pad_short))
             if column.kind == "gate":
