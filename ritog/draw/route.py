@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass
 
-from ritog.draw.row import RowError, Wire
+from ritog.draw.row import RowError, Wire, least_length
 from ritog.draw.shapes import Shape, centred
 
 LAYERS = ("Metal2", "Metal3")
@@ -133,12 +133,6 @@ class Router:
     # Drawing
     # ----------------------------------------------------------
 
-    def _least(self, area, side):
-        """The least length that gives a pad of this side the area, on an even grid."""
-        step = 2 * self.row.rules.grid
-        length = -(-area // side)
-        return length + (-length) % step
-
     def _draw(self, net, terminals, choice):
         row, rules, lanes = self.row, self.row.rules, self.row.plan.lanes
         edges = (lanes["BL"], lanes["TL"])
@@ -153,12 +147,12 @@ class Router:
                              else (rules.via1_pad_long, rules.via1_pad_short))
             if column.kind == "gate":
                 # A gate pad carries no other Metal1, so its via pad alone meets M1.d.
-                width = max(width, self._least(rules.m1_area, height))
+                width = max(width, least_length(rules, rules.m1_area, height))
             column.shapes.append(Shape("Metal1", centred(dx, y_end, width, height), net))
             column.shapes.append(Shape("Via1", centred(dx, y_end, rules.via1, rules.via1), net))
             if choice.layer == "Metal3":
                 # The Metal2 pad between the two vias stands alone, so it meets Mn.d by itself.
-                m2 = centred(dx, y_end, self._least(rules.m2_area, rules.m2_pad_short), rules.m2_pad_short)
+                m2 = centred(dx, y_end, least_length(rules, rules.m2_area, rules.m2_pad_short), rules.m2_pad_short)
             elif y_end != y_trunk:
                 m2 = centred(dx, y_end, rules.m2_pad_short, rules.m2_pad_long)
             else:

@@ -47,6 +47,13 @@ EDGE_LAYERS = {"Activ": "Activ", "GatPoly": "GatPoly", "Cont": "Cont", "PolyCont
                "Metal1": "Metal1", "Via1": "Via1", "Metal2": "Metal2", "Via2": "Via2", "Metal3": "Metal3"}
 
 
+def least_length(rules, area, side):
+    """The least length that gives a pad of this side the area, on an even grid."""
+    step = 2 * rules.grid
+    length = -(-area // side)
+    return length + (-length) % step
+
+
 def exempt(first, second):
     """Shapes that may lie closer than the table: one merge group, or a gate over its own run."""
     if first.group is not None and first.group == second.group:
@@ -74,7 +81,6 @@ class Column:
     ends:   dict = field(default_factory=dict)
     n_run:  object = None
     p_run:  object = None
-    widths: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -160,10 +166,7 @@ class Row:
 
     def _fill_area(self, span, width):
         """Lengthen a strap span about its middle to the least Metal1 area (M1.d)."""
-        rules = self.rules
-        need = -(-rules.m1_area // width)
-        need += (-need) % (2 * rules.grid)
-        short = need - (span[1] - span[0])
+        short = least_length(self.rules, self.rules.m1_area, width) - (span[1] - span[0])
         if short > 0:
             span[0] -= short // 2
             span[1] += short - short // 2
@@ -189,7 +192,6 @@ class Row:
         rails; reach extends a strap into lanes; vias puts a via at each lane."""
         rules, plan = self.rules, self.plan
         column = Column(name, "contact", align=align)
-        column.widths = {"n": self.n_width, "p": self.p_width}
         column.n_run = self._run("n", n is not None, contact=n not in (None, INTERNAL))
         column.p_run = self._run("p", p is not None, contact=p not in (None, INTERNAL))
         strap_half, half_cont = rules.m1_width // 2, rules.cont // 2
@@ -268,7 +270,6 @@ class Row:
         """A gate column. pads: (piece, lane, dx, via) with piece 'n', 'p' or 'np'."""
         rules, plan = self.rules, self.plan
         column = Column(name, "gate", align=align)
-        column.widths = {"n": self.n_width, "p": self.p_width}
         column.n_run, column.p_run = self._run("n", n is not None), self._run("p", p is not None)
         if n is not None and p is not None and n == p:
             pieces = {"np": (n, [column.n_run, column.p_run])}
@@ -299,9 +300,7 @@ class Row:
                                                net, group=("pad", name, piece), runs=runs_tag))
                 column.shapes.append(Shape("PolyCont", centred(dx, y, rules.cont, rules.cont), net))
                 if via:
-                    wide = rules.m1_area // rules.via1_pad_short
-                    wide += (-wide) % (2 * rules.grid)
-                    wide = max(wide, rules.via1_pad_long)
+                    wide = max(least_length(rules, rules.m1_area, rules.via1_pad_short), rules.via1_pad_long)
                     self._via(column, dx, y, net, centred(dx, y, wide, rules.via1_pad_short))
                 else:
                     column.shapes.append(Shape("Metal1", centred(dx, y, rules.cont + 2 * rules.m1_endcap,
@@ -334,7 +333,6 @@ class Row:
         """A Metal1 bar pin at its own column, from lane low to lane high."""
         rules, plan = self.rules, self.plan
         column = Column(name, "pin", align=align)
-        column.widths = {"n": self.n_width, "p": self.p_width}
         column.n_run, column.p_run = self._run("n", False), self._run("p", False)
         reach = {lane: rules.via1_pad_short // 2 if lane in ("BL", "TL") else rules.via1_pad_long // 2
                  for lane in plan.lanes}
