@@ -141,4 +141,63 @@ The four cases below were found by reading the plan, and nothing was simulated f
      - Every slice pin gets a level type. The synthesiser inserts ``ritog_cmlbuf`` between current-mode dividers or refuses neighbours whose levels differ, and a column with two ``ritog_cml2`` stages is simulated.
      - Later step 6: unit test of the synthesiser's level rule. Later step 11: simulation of a column with two ``ritog_cml2`` stages.
 
+3 Review of the changed divider
+===============================
+
+Step 1 changed the plan's ``ritog_tff2``: one clock buffer is shared by both
+latches, an inverter of S2 drives the master's input, the cell routes inside
+on Metal2 and Metal3 lanes, and the halves are column lists placed in one row.
+The change went to one more reviewer with the requirements and the plan. Its
+findings and what was done with them are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 20
+     - The toggle loop now holds three inverters (S2 and D added), and S2, its heaviest node, couples 1.0 fF to S1 where lanes P2 and TL run 4.3 um side by side. Measured on the extracted cell with the criterion of the plan, Section 6.2, it divides to 3.0 to 3.25 GHz typical and 1.96 to 2.14 GHz slow over 5, 25 and 50% edges, against 3.7 and 2.0 GHz, and below the kit reference's 3.24 GHz from power-up at its worst edge.
+     - serious
+     - Open. A clocked-inverter master input driven by S2 and separate S1 and S2 lanes are the fixes proposed. A pre-layout study found the clocked-inverter input no faster than the driven inverter (within 2%), and a differential clocked-inverter latch pair reached about 5.2 and 3.1 GHz before layout at 25% edges, with its behaviour at slow edges not yet settled.
+     - Later step 4: spec rows ``tff2_divides`` and ``tff2_divides_from_states``, pending.
+   * - 21
+     - The outputs were narrowed from 0.6/0.9 to 0.5/0.75 um for speed with a one-copy load, while finding 16 calls for outputs sized for a stated demultiplexer load.
+     - serious
+     - Open. The load is stated and the outputs sized for it with the divide bench.
+     - Later step 4: the divide bench at the stated load.
+   * - 22
+     - Pin access. Q's Metal2 track (x 10.80) is cut above the pin by the cell's own lanes P2 and TL, and CLK's track (x 0.24) passes Metal2 0.145 um away below the pin, under Mn.b, so Q leaves only toward VSS and CLK only toward VDD. A ``ritog_div4`` stage-to-stage wire cannot be one Metal2 wire.
+     - serious
+     - Open. Metal2 is to be kept clear along each signal pin's track, or the wire takes a Metal3 hop.
+     - Later step 2: check routed with ``ritog_tff2`` in the block. Later step 6: the columns.
+   * - 23
+     - The Metal2 lanes together cover x 0.49 to 12.1 um, so no Metal2 track crosses ``ritog_tff2``, and six of the eight Metal3 tracks are blocked somewhere over it.
+     - moderate
+     - Open. Gaps of at least 0.62 um are to be left in the lanes, and congestion is judged with several ``ritog_tff2`` in one row of the block.
+     - Later step 2: the routed block.
+   * - 24
+     - With the shared buffer four nets cross the rail in the rotated placement (MB, D, CKN, CKP), the router wires one row only, and the two rows are about 12 and 15 sites wide, so a rotated divider takes at least 30 sites before its end caps.
+     - moderate
+     - Open. The feedback inverter moves to the master row, a cross-row router is added, and the plan's text on the rotated placement is corrected with the step that builds it.
+     - Later step 6: ``ritog_tff2_rot`` under signoff.
+   * - 25
+     - ``ritog_tff2`` has no D pin and Q is an inverter of S1, so Liberty's CLK to Q misses the S2 to D stage, and 1/(tCQ + tsu) of the plan, Section 6.3, cannot be taken from the cell's arcs.
+     - moderate
+     - Open. The second path is measured on the internal nodes of the extracted netlist (CLK to D, and the setup time at D).
+     - Later step 4: the rate cross-check.
+   * - 26
+     - The feedback fault of the plan, Section 10.2, feeds Q instead of QN back to the master, but QN no longer feeds the master.
+     - minor
+     - Open. The patch rewires the master's input from D to an inverter of S1, in the generator and the CDL alike, so that the divider holds its state.
+     - Later step 4: ``tests/faults/tff2_q_feedback.patch``.
+   * - 27
+     - The extracted netlist holds no wire resistance, about 80 Ohm of vias on D alone, while the kit reference's feedback wire carries resistance from OpenROAD.
+     - minor
+     - None now. ``parasitics = "rc"`` makes Magic's resistance extraction change the circuit of the tapless ``ritog_tff2`` (17 nets against 16, PMOS bodies off VDD), so the cell stays on ``"c"``. The comparison with the kit reference states that it leaves resistance out.
+     - ``signoff run signoff/ritog.toml``, check pex, on ``"c"``.
+
 The last column of each table is kept up to date as the steps of the build order land.

@@ -1,6 +1,6 @@
-===========================
+============================
 Slice frame and first slices
-===========================
+============================
 
 1 Frame
 =======
