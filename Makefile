@@ -11,15 +11,17 @@ PDK_ROOT  ?= /opt/pdk
 MAGIC_EXTRACTION := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech
 CONFIGS   := $(wildcard signoff/ritog.toml signoff/ritog_cml.toml)
 BLOCK     := build/block
-RUN        = make block at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- 2>/dev/null || echo ' with changes'), $$(date -u +%Y-%m-%d)
+TYPICAL   := lib/ritog_typ_1p20V_25C.lib
+COMMIT     = commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)$$(git diff --quiet HEAD -- 2>/dev/null || echo ' with changes'), $$(date -u +%Y-%m-%d)
+RUN        = make block at $(COMMIT)
 
 # Runs a target and prints its time, for the CI budget
 step = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; \
        echo "step $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all gds lef views rules block docs unit signoff pending test clean
+.PHONY: all gds lef extract lib verilog views rules block docs refresh unit signoff pending test clean
 
-all: views block
+all: views lib block
 
 # --------------------------------------------------------------
 # Library
@@ -31,7 +33,33 @@ gds:
 lef: gds
 	$(PYTHON) -m ritog lef
 
-views: lef
+# The Verilog model takes its delays from the committed typical Liberty, so
+# that a rebuilt model equals the committed one.
+verilog:
+	$(PYTHON) -m ritog verilog --lib $(TYPICAL)
+
+views: lef verilog
+
+# --------------------------------------------------------------
+# Characterisation
+# --------------------------------------------------------------
+
+# The very netlist that signoff simulates
+extract: gds
+	@cells=$$($(PYTHON) -m ritog lib --cells) || exit 1; \
+	 for cell in $$cells; do $(SIGNOFF) extract signoff/ritog.toml $$cell || exit 1; done
+
+lib: lef extract
+	rm -rf build/char
+	$(PYTHON) -m ritog lib --run "make lib at $(COMMIT)"
+
+# Rebuilt views copied over the committed ones, Liberty first since the
+# Verilog model reads it
+refresh: lef lib
+	cp build/lef/ritog.lef lef/ritog.lef
+	cp build/lib/ritog_*.lib lib/
+	$(PYTHON) -m ritog verilog --lib $(TYPICAL)
+	cp build/verilog/ritog.v verilog/ritog.v
 
 # The committed table is regenerated only on request, so that a patched
 # table reaches the layout.
@@ -46,7 +74,7 @@ rules:
 # extracted feedback wire and its hand estimate differ by more than 1.5.
 block: views
 	rm -rf $(BLOCK) && mkdir -p $(BLOCK)
-	cd $(BLOCK) && PLATFORM_DIR=$(PLATFORM) RITOG_LEF=$(CURDIR)/build/lef/ritog.lef \
+	cd $(BLOCK) && PLATFORM_DIR=$(PLATFORM) RITOG_LEF=$(CURDIR)/build/lef/ritog.lef RITOG_LIB=$(CURDIR)/$(TYPICAL) \
 	    MAGIC_EXTRACTION=$(MAGIC_EXTRACTION) \
 	    $(OPENROAD) -exit -no_init -log flow.log $(CURDIR)/block/flow.tcl > openroad.out 2>&1 \
 	    || { tail -20 openroad.out; exit 1; }
@@ -70,7 +98,7 @@ docs: block
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: views
+signoff: views lib
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -82,6 +110,7 @@ pending:
 test:
 	$(call step,unit)
 	$(call step,views)
+	$(call step,lib)
 	$(call step,block)
 	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	 echo "step signoff: $$(( $$(date +%s) - start )) s"; \

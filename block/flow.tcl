@@ -29,9 +29,8 @@ set tap_distance 18
 read_lef $platform/lef/sg13g2_tech.lef
 read_lef $platform/lef/sg13g2_stdcell.lef
 read_lef $::env(RITOG_LEF)
-# The kit's Liberty gives OpenROAD its units. The library's cells have no
-# Liberty yet and are linked from LEF alone.
 read_liberty $platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+read_liberty $::env(RITOG_LIB)
 read_verilog $block_dir/ritog_block.v
 link_design ritog_block
 

@@ -7,16 +7,18 @@ import sys
 
 # subcommand: (module, one-line help)
 COMMANDS = {
-    "rules": ("ritog.rules",     "write rules/sg13g2.tsv from the kit's DRC deck"),
-    "gds":   ("ritog.build",     "draw every slice into build/gds"),
-    "lef":   ("ritog.views.lef", "write the LEF abstracts from the GDS"),
-    "wire":  ("ritog.wire",      "report a routed net's parasitics against a hand estimate"),
+    "rules":   ("ritog.rules",                 "write rules/sg13g2.tsv from the kit's DRC deck"),
+    "gds":     ("ritog.build",                 "draw every slice into build/gds"),
+    "lef":     ("ritog.views.lef",             "write the LEF abstracts from the GDS"),
+    "lib":     ("ritog.characterise.library",  "characterise the row cells into Liberty"),
+    "verilog": ("ritog.views.verilog",         "write the Verilog models from the typical Liberty"),
+    "wire":    ("ritog.wire",                  "report a routed net's parasitics against a hand estimate"),
 }
 
 
 def usage():
     lines = ["usage: ritog COMMAND [ARGS]", ""]
-    lines += [f"  {name:<8} {text}" for name, (_, text) in COMMANDS.items()]
+    lines += [f"  {name:<9} {text}" for name, (_, text) in COMMANDS.items()]
     return "\n".join(lines)
 
 

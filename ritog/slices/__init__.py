@@ -11,3 +11,9 @@ LIBRARY = {
     "ritog_fill2":  ("ritog.slices.fill",   "CORE SPACER",  {"sites": 2}),
     "ritog_fill4":  ("ritog.slices.fill",   "CORE SPACER",  {"sites": 4}),
 }
+
+# Dividers, each with the clock edge on which its outputs toggle; these are
+# characterised into Liberty
+DIVIDERS = {
+    "ritog_tff2": "fall",
+}

@@ -1,0 +1,397 @@
+# ==============================================================
+# divider.py  Characterisation of a divide-by-2 slice
+# ==============================================================
+
+import dataclasses
+import math
+import re
+import tomllib
+from pathlib import Path
+
+from ritog import ROOT
+from ritog.characterise import kit, pool
+from ritog.characterise.waves import MeasureError, Waves, delay, slew
+
+# --------------------------------------------------------------
+# Grid and run lengths
+# --------------------------------------------------------------
+
+# Slews are 20 to 80 % of the swing, as in the kit's Liberty
+SLEWS        = (10e-12, 40e-12, 120e-12)
+LOADS        = (1e-15, 4e-15, 10e-15)
+MAX_LOAD     = 10e-15
+LOWER, UPPER = 0.2, 0.8
+
+HALF         = 1e-9        # between the clock edges of a table run
+QUICK        = 50e-12      # edges that only lead up to a measurement
+STEPS        = 100         # time steps a clock period
+OPTIONS      = ".option method=gear reltol=1e-4 chgtol=1e-16"
+
+# Pulse-width bisection, on a logarithmic scale
+SHORTEST     = 2e-12
+LONGEST      = 1e-9
+WIDTH_STEPS  = 8
+PUSH_OUT     = 0.10        # a pulse is too short once it delays the output by more
+
+# Energy cross-check
+CHECK_CYCLES = 10
+CHECK_FACTOR = 1.15
+
+CONFIG = ROOT / "signoff" / "ritog.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name: str
+    netlist: Path
+    ports: tuple
+    nets: tuple          # inner nets of the extracted netlist
+    start: tuple         # (net, volts) of state 0 at power-up, clock low
+    active: str = "fall"
+
+
+@dataclasses.dataclass
+class Figures:
+    """One cell at one corner, in seconds, farads, joules and watts. Tables are [slew][load]."""
+
+    delay: dict = dataclasses.field(default_factory=dict)        # (pin, edge)
+    transition: dict = dataclasses.field(default_factory=dict)   # (pin, edge)
+    energy: dict = dataclasses.field(default_factory=dict)       # (pin, edge), internal, per output edge
+    clock_energy: dict = dataclasses.field(default_factory=dict) # edge: [slew], edges that switch no output
+    capacitance: dict = dataclasses.field(default_factory=dict)  # edge
+    leakage: dict = dataclasses.field(default_factory=dict)      # (clock, state)
+    width: dict = dataclasses.field(default_factory=dict)        # "high" or "low": [slew]
+    check: tuple = ()                                            # (simulated, from the tables) J a cycle
+
+
+# --------------------------------------------------------------
+# Cell and netlist
+# --------------------------------------------------------------
+
+def volts(text, vdd):
+    text = str(text).strip().lower()
+    if text == "vdd":
+        return vdd
+    try:
+        return float(text)
+    except ValueError:
+        raise CharacteriseError(f"{text!r} is no voltage; write a number or vdd") from None
+
+
+def read_cell(name, active="fall", config=CONFIG, extracted=EXTRACTED):
+    path = Path(extracted) / f"{name}.spice"
+    if not path.is_file():
+        raise CharacteriseError(f"{path} is missing; run signoff extract first")
+    text = path.read_text()
+    header = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", text)
+    if not header:
+        raise CharacteriseError(f"{path} has no .subckt {name}")
+    ports = tuple(header[1].split())
+    if {port.upper() for port in ports} != {"CLK", "Q", "QN", "VDD", "VSS"}:
+        raise CharacteriseError(f"{name} has ports {' '.join(ports)}, not CLK Q QN VDD VSS")
+    nets = set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            nets.update(words[1:5])
+        elif words and words[0][0] in "Cc":
+            nets.update(words[1:3])
+    nets -= {port for port in ports} | {"0"}
+    try:
+        entries = tomllib.loads(Path(config).read_text()).get("cell", [])
+    except (OSError, ValueError) as error:
+        raise CharacteriseError(f"cannot read {config}: {error}") from None
+    start = next((entry.get("start") for entry in entries if entry.get("name") == name), None)
+    if not start:
+        raise CharacteriseError(f"{config} gives {name} no start state")
+    if unknown := sorted(set(start) - nets):
+        raise CharacteriseError(f"start names {', '.join(unknown)}, which {path.name} lacks")
+    return Cell(name, path.resolve(), ports, tuple(sorted(nets)), tuple(start.items()), active)
+
+
+# --------------------------------------------------------------
+# Decks
+# --------------------------------------------------------------
+
+def ramp(slew):
+    """How long a straight edge lasts whose 20 to 80 % time is slew."""
+    return slew / (UPPER - LOWER)
+
+
+def clock(vdd, edges, end):
+    """PWL points of a clock that starts low. edges: [(mid-swing time, slew)], rising first."""
+    spans = []
+    for k, (middle, slew) in enumerate(edges):
+        length = ramp(slew)
+        if middle - length / 2 < 0:
+            raise CharacteriseError("a clock edge starts before time zero")
+        spans.append((middle - length / 2, middle + length / 2, 1 if k % 2 == 0 else -1))
+
+    def level(t):
+        share = sum(sign * min(max((t - begin) / (finish - begin), 0.0), 1.0) for begin, finish, sign in spans)
+        return min(max(share, 0.0), 1.0)
+
+    times = sorted({0.0, end, *(begin for begin, _, _ in spans), *(finish for _, finish, _ in spans)})
+    return [(t, vdd * level(t)) for t in times]
+
+
+def deck(cell, corner, title, edges, end, loads, period, probes):
+    nodes = " ".join(port.lower() for port in cell.ports)
+    points = " ".join(f"{t:.12g} {v:.6g}" for t, v in clock(corner.vdd, edges, end))
+    started = [(net, volts(level, corner.vdd)) for net, level in cell.start]
+    step = period / STEPS
+    return "\n".join([
+        f"* {title}",
+        kit.header(corner).rstrip(),
+        f'.include "{cell.netlist}"',
+        f"xdut {nodes} {cell.name}",
+        f"vvdd vdd 0 {corner.vdd:g}",
+        "vvss vss 0 0",
+        f"vclk clk 0 pwl({points})",
+        *(f"c{pin} {pin} 0 {load:.6g}" for pin, load in loads.items()),
+        *(f".ic v(xdut.{net})={level:.6g}" for net, level in started),
+        OPTIONS,
+        ".control",
+        f"tran {step:.6g} {end:.12g} 0 {step:.6g}",
+        f"wrdata waves.txt {' '.join(probes)}",
+        "quit",
+        ".endc",
+        ".end",
+        ""])
+
+
+PROBES = ("v(clk)", "v(q)", "v(qn)", "i(vvdd)", "i(vclk)")
+
+
+def simulate(cell, corner, folder, title, edges, end, loads, period):
+    text = deck(cell, corner, title, edges, end, loads, period, PROBES)
+    kit.run(folder, text)
+    return Waves.read(Path(folder) / "waves.txt", PROBES, end)
+
+
+def rising(k):
+    return k % 2 == 0
+
+
+def toggles(cell, k):
+    return rising(k) == (cell.active == "rise")
+
+
+# --------------------------------------------------------------
+# Tables
+# --------------------------------------------------------------
+
+def table_run(cell, corner, folder, slew_at, load_at):
+    """Five edges at the grid slew, both outputs at the grid load: two toggles, measured."""
+    slew_value, load = SLEWS[slew_at], LOADS[load_at]
+    edges = [(HALF * (k + 1), slew_value) for k in range(5)]
+    end = HALF * 6
+    waves = simulate(cell, corner, folder, f"{cell.name} table run, slew {slew_value:.3g} s, load {load:.3g} F",
+                     edges, end, {"q": load, "qn": load}, 2 * HALF)
+    vdd, found = corner.vdd, {"delay": {}, "transition": {}, "energy": {}, "clock": {True: [], False: []},
+                              "charge": {True: [], False: []}}
+    active = [k for k in range(5) if toggles(cell, k)][:2]
+    quiet = [k for k in range(5) if not toggles(cell, k) and k > active[0]][:2]
+    state = 0
+    for k in range(5):
+        middle = edges[k][0]
+        begin, finish = middle - 0.4 * HALF, middle + 0.8 * HALF
+        supplied = -vdd * waves.charge("i(vvdd)", begin, finish)
+        found["charge"][rising(k)].append(abs(waves.charge("i(vclk)", begin, finish)))
+        if k in active:
+            state = 1 - state
+            for pin, up in (("Q", state == 1), ("QN", state == 0)):
+                node = f"v({pin.lower()})"
+                edge = "rise" if up else "fall"
+                found["delay"][pin, edge] = delay(waves, "v(clk)", node, vdd, middle, up, finish)
+                found["transition"][pin, edge] = slew(waves, node, vdd, middle, up, LOWER, UPPER, finish)
+            # Both outputs switch; the rising one draws its load's CV2 from the supply
+            inner = supplied - load * vdd ** 2
+            found["energy"]["Q", "rise" if state else "fall"] = inner / 2
+            found["energy"]["QN", "fall" if state else "rise"] = inner / 2
+        elif k in quiet:
+            for pin in ("v(q)", "v(qn)"):
+                if waves.crossings(pin, vdd / 2, True, begin, finish) or waves.crossings(pin, vdd / 2, False, begin, finish):
+                    raise MeasureError(f"{pin} moves on a clock edge that must not toggle ({folder})")
+            found["clock"][rising(k)].append(supplied)
+    return found
+
+
+# --------------------------------------------------------------
+# Leakage
+# --------------------------------------------------------------
+
+def leakage(cell, corner, folder):
+    """{(clock, state): watts}, from an operating point of each state, its nets set from a walk through them."""
+    order = [(0, 0), (1, 0), (0, 1), (1, 1)] if cell.active == "fall" else [(0, 0), (1, 1), (0, 1), (1, 0)]
+    edges = [(HALF * (k + 1), QUICK) for k in range(3)]
+    end = HALF * 4
+    probes = tuple(f"v(xdut.{net})" for net in cell.nets) + ("v(q)", "v(qn)")
+    text = deck(cell, corner, f"{cell.name} walk through its states", edges, end, {"q": LOADS[0], "qn": LOADS[0]},
+                2 * HALF, probes)
+    kit.run(Path(folder) / "walk", text)
+    waves = Waves.read(Path(folder) / "walk" / "waves.txt", probes, end)
+    lines = [f"* {cell.name} leakage in each state", kit.header(corner).rstrip(), f'.include "{cell.netlist}"', "vvss vss 0 0"]
+    for k, (level, state) in enumerate(order):
+        held = HALF * (k + 0.9)
+        copy = " ".join(port.lower() + ("" if port.lower() == "vss" else str(k)) for port in cell.ports)
+        lines += [f"xs{k} {copy} {cell.name}", f"vvdd{k} vdd{k} 0 {corner.vdd:g}", f"vclk{k} clk{k} 0 {corner.vdd * level:g}"]
+        lines += [f".nodeset v(xs{k}.{net})={waves.at(f'v(xdut.{net})', held):.6g}" for net in cell.nets]
+        lines += [f".nodeset v(q{k})={waves.at('v(q)', held):.6g} v(qn{k})={waves.at('v(qn)', held):.6g}"]
+    lines += [".control", "op"]
+    lines += [f"print i(vvdd{k}) v(q{k}) v(qn{k})" for k in range(4)]
+    lines += ["quit", ".endc", ".end", ""]
+    log = kit.run(Path(folder) / "op", "\n".join(lines))
+    found = {}
+    for k, (level, state) in enumerate(order):
+        current, high, low = (read_value(log, name) for name in (f"i(vvdd{k})", f"v(q{k})", f"v(qn{k})"))
+        if abs(high - corner.vdd * state) > 0.1 * corner.vdd or abs(low - corner.vdd * (1 - state)) > 0.1 * corner.vdd:
+            raise MeasureError(f"state {state} with clock {level} is lost at the operating point ({folder})")
+        found[level, state] = -current * corner.vdd
+    return found
+
+
+def read_value(log, name):
+    match = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+    if len(match) != 1:
+        raise MeasureError(f"the log gives {name} {len(match)} times")
+    try:
+        value = float(match[0])
+    except ValueError:
+        raise MeasureError(f"{name} = {match[0]} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+# --------------------------------------------------------------
+# Pulse width
+# --------------------------------------------------------------
+
+def pulse_run(cell, corner, folder, kind, slew_value, state, width):
+    """(whether the outputs toggle and end right, the clock-to-Q delay) for one pulse from state."""
+    high = kind == "high"
+    for count in range(5):
+        toggled = sum(toggles(cell, k) for k in range(count))
+        if count % 2 == (0 if high else 1) and toggled % 2 == state:
+            break
+    edges = [(0.5 * HALF * (k + 1), QUICK) for k in range(count)]
+    first = 0.5 * HALF * (count + 2)
+    edges += [(first, slew_value), (first + width, slew_value)]
+    end = first + width + HALF
+    waves = simulate(cell, corner, folder, f"{cell.name} {kind} pulse of {width:.4g} s from state {state}",
+                     edges, end, {"q": LOADS[0], "qn": LOADS[0]}, 2 * HALF)
+    reference = first if toggles(cell, count) else first + width
+    wanted = 1 - state
+    final = waves.at("v(q)", end)
+    ends_right = abs(final - corner.vdd * wanted) < 0.1 * corner.vdd
+    crossings = waves.crossings("v(q)", corner.vdd / 2, wanted == 1, first - 0.1 * HALF, end)
+    if not ends_right or not crossings:
+        return False, math.inf
+    return True, crossings[-1] - reference
+
+
+def shortest_pulse(cell, corner, folder, kind, slew_value, state):
+    """The shortest pulse, between SHORTEST and LONGEST, that toggles the outputs within PUSH_OUT of a long one's delay."""
+    works, far = pulse_run(cell, corner, Path(folder) / "long", kind, slew_value, state, LONGEST)
+    if not works:
+        raise MeasureError(f"a {kind} pulse of {LONGEST:.3g} s does not toggle {cell.name} ({folder})")
+    low, high = SHORTEST, LONGEST
+    for step in range(WIDTH_STEPS):
+        middle = math.sqrt(low * high)
+        works, late = pulse_run(cell, corner, Path(folder) / f"step{step}", kind, slew_value, state, middle)
+        if works and late <= far * (1 + PUSH_OUT):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def worse(first, second):
+    """The longer of two least pulse widths: each must serve."""
+    return first if first >= second else second
+
+
+# --------------------------------------------------------------
+# Energy cross-check
+# --------------------------------------------------------------
+
+def cycle_energy(cell, corner, folder, slew_value, load):
+    """Joules a clock cycle from a free-running clock at half the table runs' edge spacing, the first two cycles left out."""
+    half = HALF / 2
+    edges = [(half * (k + 1), slew_value) for k in range(2 * CHECK_CYCLES)]
+    end = half * (2 * CHECK_CYCLES + 1)
+    waves = simulate(cell, corner, folder, f"{cell.name} free-running clock", edges, end, {"q": load, "qn": load}, 2 * half)
+    begin, finish = half * 4.5, half * (2 * CHECK_CYCLES + 0.5)
+    cycles = (finish - begin) / (2 * half)
+    points = [begin] + [t for t in waves.time if begin < t < finish] + [finish]
+    current = [waves.at("i(vvdd)", t) for t in points]
+    charge = sum((b - a) * (u + v) / 2 for a, b, u, v in zip(points, points[1:], current, current[1:]))
+    return -corner.vdd * charge / cycles
+
+
+def predicted_cycle(figures, vdd, slew_at, load_at):
+    """A clock cycle from the tables: one edge of each sense, one toggle of each output pair, and one load charged."""
+    inner = sum(figures.energy[pin, edge][slew_at][load_at] for pin in ("Q", "QN") for edge in ("rise", "fall")) / 2
+    clock_part = sum(figures.clock_energy.get(edge, [0.0] * len(SLEWS))[slew_at] for edge in ("rise", "fall"))
+    return inner + clock_part + LOADS[load_at] * vdd ** 2
+
+
+def agrees(simulated, predicted, factor=CHECK_FACTOR):
+    if not (math.isfinite(simulated) and math.isfinite(predicted)) or simulated <= 0 or predicted <= 0:
+        return False
+    return 1 / factor <= predicted / simulated <= factor
+
+
+# --------------------------------------------------------------
+# One cell at one corner
+# --------------------------------------------------------------
+
+def characterise(cell, corner, folder):
+    folder = Path(folder)
+    grid = [(s, c) for s in range(len(SLEWS)) for c in range(len(LOADS))]
+    widths = [(kind, s, state) for kind in ("high", "low") for s in range(len(SLEWS)) for state in (0, 1)]
+    jobs = [("table", point) for point in grid] + [("width", item) for item in widths] + [("leakage", None), ("check", None)]
+
+    def work(job):
+        kind, item = job
+        if kind == "table":
+            return table_run(cell, corner, folder / f"table_{item[0]}_{item[1]}", *item)
+        if kind == "width":
+            return shortest_pulse(cell, corner, folder / f"width_{item[0]}_{item[1]}_{item[2]}", item[0], SLEWS[item[1]], item[2])
+        if kind == "leakage":
+            return leakage(cell, corner, folder / "leakage")
+        return cycle_energy(cell, corner, folder / "check", SLEWS[1], LOADS[1])
+
+    results = dict(zip(jobs, pool.each(work, jobs)))
+    figures = Figures()
+    quiet = "rise" if cell.active == "fall" else "fall"
+    for pin in ("Q", "QN"):
+        for edge in ("rise", "fall"):
+            for name in ("delay", "transition", "energy"):
+                getattr(figures, name)[pin, edge] = [[results["table", (s, c)][name][pin, edge] for c in range(len(LOADS))]
+                                                     for s in range(len(SLEWS))]
+    figures.clock_energy[quiet] = [mean(results["table", (s, 0)]["clock"][quiet == "rise"]) for s in range(len(SLEWS))]
+    middle = results["table", (1, 0)]["charge"]
+    figures.capacitance = {"rise": mean(middle[True]) / corner.vdd, "fall": mean(middle[False]) / corner.vdd}
+    figures.leakage = results["leakage", None]
+    for kind in ("high", "low"):
+        figures.width[kind] = [worse(results["width", (kind, s, 0)], results["width", (kind, s, 1)]) for s in range(len(SLEWS))]
+    simulated = results["check", None]
+    figures.check = (simulated, predicted_cycle(figures, corner.vdd, 1, 1))
+    if not agrees(*figures.check):
+        raise CharacteriseError(f"{cell.name} at {corner.name}: a free-running run takes {simulated * 1e15:.4g} fJ a cycle, "
+                                f"the tables give {figures.check[1] * 1e15:.4g} fJ")
+    return figures
+
+
+def mean(values):
+    values = list(values)
+    if not values:
+        raise MeasureError("nothing to average")
+    return sum(values) / len(values)

@@ -1,0 +1,309 @@
+# ==============================================================
+# test_characterise.py  Measurement code of the characteriser
+# ==============================================================
+
+import math
+from pathlib import Path
+
+import pytest
+
+from ritog.characterise import divider, kit
+from ritog.characterise.waves import MeasureError, Waves, delay, slew
+
+CASES = Path(__file__).parent / "cases" / "characterise"
+VDD = 1.2
+
+
+def ramp(t, start, length, rising=True):
+    share = min(max((t - start) / length, 0.0), 1.0)
+    return VDD * (share if rising else 1 - share)
+
+
+def edge_waves(top=VDD, output_start=100e-12, length=50e-12):
+    """An input ramp crossing mid-rail at 25 ps and an output ramp towards top."""
+    time = [k * 1e-12 for k in range(400)]
+    source = [ramp(t, 0, 50e-12) for t in time]
+    output = [top * ramp(t, output_start, length) / VDD for t in time]
+    return Waves(time, {"in": source, "out": output})
+
+
+def write_waves(path, rows):
+    path.write_text("\n".join(" ".join(str(value) for value in row) for row in rows) + "\n")
+    return path
+
+
+# --------------------------------------------------------------
+# Delay and slew
+# --------------------------------------------------------------
+
+def test_delay_between_mid_rail_crossings():
+    waves = edge_waves()
+    assert delay(waves, "in", "out", VDD, 25e-12, True) == pytest.approx(125e-12 - 25e-12, abs=1e-15)
+
+
+def test_delay_needs_the_output_past_mid_rail():
+    assert delay(edge_waves(top=0.501 * VDD), "in", "out", VDD, 25e-12, True) > 0
+    with pytest.raises(MeasureError):
+        delay(edge_waves(top=0.499 * VDD), "in", "out", VDD, 25e-12, True)
+
+
+def test_slew_from_lower_to_upper_threshold():
+    waves = edge_waves(length=100e-12)
+    assert slew(waves, "out", VDD, 0, True) == pytest.approx(60e-12, abs=1e-15)
+
+
+def test_slew_needs_the_upper_threshold():
+    assert slew(edge_waves(top=0.801 * VDD), "out", VDD, 0, True) > 0
+    with pytest.raises(MeasureError):
+        slew(edge_waves(top=0.799 * VDD), "out", VDD, 0, True)
+
+
+def test_falling_slew():
+    time = [k * 1e-12 for k in range(400)]
+    waves = Waves(time, {"out": [ramp(t, 100e-12, 100e-12, rising=False) for t in time]})
+    assert slew(waves, "out", VDD, 0, False) == pytest.approx(60e-12, abs=1e-15)
+
+
+def test_slew_thresholds_in_order():
+    with pytest.raises(MeasureError):
+        slew(edge_waves(), "out", VDD, 0, True, lower=0.8, upper=0.2)
+
+
+def test_charge_leaves_out_the_standing_current():
+    time = [k * 1e-12 for k in range(101)]
+    current = [1e-6 + (1e-3 if 40e-12 <= t <= 60e-12 else 0.0) for t in time]
+    waves = Waves(time, {"i": current})
+    assert waves.charge("i", 0, 100e-12) == pytest.approx(1e-3 * 20e-12, rel=0.06)
+    assert Waves(time, {"i": [1e-6] * len(time)}).charge("i", 0, 100e-12) == pytest.approx(0, abs=1e-24)
+
+
+def test_charge_window_inside_the_run():
+    waves = Waves([0.0, 1e-9], {"i": [0.0, 0.0]})
+    with pytest.raises(MeasureError):
+        waves.charge("i", 0, 2e-9)
+
+
+# --------------------------------------------------------------
+# Reading a run's output
+# --------------------------------------------------------------
+
+def test_read_waves(tmp_path):
+    path = write_waves(tmp_path / "w.txt", [(0, 0, 0, 1), (1e-9, 1, 1e-9, 2), (1e-9, 1, 1e-9, 2), (2e-9, 2, 2e-9, 3)])
+    waves = Waves.read(path, ("a", "b"), 2e-9)
+    assert waves.time == [0, 1e-9, 2e-9]
+    assert waves["b"] == [1, 2, 3]
+
+
+def test_read_missing_output(tmp_path):
+    with pytest.raises(MeasureError):
+        Waves.read(tmp_path / "absent.txt", ("a",), 1e-9)
+
+
+def test_read_empty_output(tmp_path):
+    (tmp_path / "w.txt").write_text("")
+    with pytest.raises(MeasureError):
+        Waves.read(tmp_path / "w.txt", ("a",), 1e-9)
+
+
+@pytest.mark.parametrize("rows", [
+    [(0, 0), (1e-9, "garbled")],
+    [(0, 0), (1e-9, 1, 7)],
+    [(0, 0), (1e-9, "nan")],
+    [(0, 0), (2e-9, 1), (1e-9, 1)],
+])
+def test_read_garbled_output(tmp_path, rows):
+    with pytest.raises(MeasureError):
+        Waves.read(write_waves(tmp_path / "w.txt", rows), ("a",), 1e-9)
+
+
+def test_read_disagreeing_time_columns(tmp_path):
+    path = write_waves(tmp_path / "w.txt", [(0, 0, 0, 0), (1e-9, 1, 2e-9, 1)])
+    with pytest.raises(MeasureError):
+        Waves.read(path, ("a", "b"), 1e-9)
+
+
+def test_read_run_that_stops_short(tmp_path):
+    path = write_waves(tmp_path / "w.txt", [(0, 0), (1e-9, 1)])
+    assert Waves.read(path, ("a",), 1e-9)
+    with pytest.raises(MeasureError):
+        Waves.read(path, ("a",), 1.001e-9)
+
+
+@pytest.mark.parametrize("log", ["", "i(vvdd0) = 1e-9\ni(vvdd0) = 2e-9\n", "i(vvdd0) = garbled\n", "i(vvdd0) = nan\n"])
+def test_read_value_refuses(log):
+    with pytest.raises(MeasureError):
+        divider.read_value(log, "i(vvdd0)")
+
+
+def test_read_value():
+    assert divider.read_value("  i(vvdd0) = -4.1e-10\n", "i(vvdd0)") == -4.1e-10
+
+
+# --------------------------------------------------------------
+# Picks and bounds
+# --------------------------------------------------------------
+
+def test_worse_pulse_in_both_orders():
+    assert divider.worse(80e-12, 95e-12) == 95e-12
+    assert divider.worse(95e-12, 80e-12) == 95e-12
+
+
+@pytest.mark.parametrize("simulated, predicted", [(1.0, 1.149), (1.149, 1.0)])
+def test_energy_check_inside_its_factor(simulated, predicted):
+    assert divider.agrees(simulated, predicted)
+
+
+@pytest.mark.parametrize("simulated, predicted", [(1.0, 1.151), (1.151, 1.0), (1.0, 2.0), (1.0, 0.5),
+                                                  (0.0, 1.0), (1.0, -1.0), (math.nan, 1.0)])
+def test_energy_check_outside_its_factor(simulated, predicted):
+    assert not divider.agrees(simulated, predicted)
+
+
+def figures(delay_at=None):
+    """Tables whose entries say where they stand: delay of row s, column c is (10 s + c + 1) ps."""
+    found = divider.Figures()
+    grid = [[(10 * s + c + 1) * 1e-12 for c in range(3)] for s in range(3)]
+    for pin in ("Q", "QN"):
+        for edge in ("rise", "fall"):
+            extra = (1 if pin == "QN" else 0) * 100e-12 + (0 if edge == "rise" else 200e-12)
+            found.delay[pin, edge] = [[value + extra for value in row] for row in grid]
+            found.transition[pin, edge] = grid
+            found.energy[pin, edge] = [[10e-15] * 3 for _ in range(3)]
+    found.clock_energy = {"rise": [5e-15, 6e-15, 7e-15]}
+    found.capacitance = {"rise": 3e-15, "fall": 4e-15}
+    found.leakage = {(0, 0): 400e-12, (1, 0): 410e-12, (0, 1): 420e-12, (1, 1): 430e-12}
+    found.width = {"high": [80e-12, 90e-12, 150e-12], "low": [100e-12, 110e-12, 170e-12]}
+    return found
+
+
+def test_predicted_cycle_by_hand():
+    # four internal entries of 10 fJ, halved, the middle clock edge, and 4 fF charged to 1.2 V once
+    assert divider.predicted_cycle(figures(), VDD, 1, 1) == pytest.approx(20e-15 + 6e-15 + 4e-15 * VDD ** 2)
+
+
+# --------------------------------------------------------------
+# Pulse-width bisection
+# --------------------------------------------------------------
+
+def test_shortest_pulse_stops_at_the_push_out(monkeypatch, tmp_path):
+    knee, far = 60e-12, 150e-12
+
+    def pulse_run(cell, corner, folder, kind, slew_value, state, width):
+        # 10 % late exactly at the knee, later below it
+        return True, far * (1 + divider.PUSH_OUT * (knee / width) ** 4)
+
+    monkeypatch.setattr(divider, "pulse_run", pulse_run)
+    found = divider.shortest_pulse(None, None, tmp_path, "high", 10e-12, 0)
+    step = (divider.LONGEST / divider.SHORTEST) ** (0.5 ** divider.WIDTH_STEPS)
+    assert knee <= found <= knee * step * 1.0001
+
+
+def test_shortest_pulse_stops_where_the_toggle_is_lost(monkeypatch, tmp_path):
+    def pulse_run(cell, corner, folder, kind, slew_value, state, width):
+        return (True, 150e-12) if width >= 90e-12 else (False, math.inf)
+
+    monkeypatch.setattr(divider, "pulse_run", pulse_run)
+    found = divider.shortest_pulse(None, None, tmp_path, "low", 10e-12, 1)
+    assert 90e-12 <= found <= 90e-12 * 1.03
+
+
+def test_shortest_pulse_refuses_a_cell_that_never_toggles(monkeypatch, tmp_path):
+    monkeypatch.setattr(divider, "pulse_run", lambda *arguments: (False, math.inf))
+    cell = divider.Cell("ritog_tff2", tmp_path / "ritog_tff2.spice", (), (), ())
+    with pytest.raises(MeasureError):
+        divider.shortest_pulse(cell, None, tmp_path, "high", 10e-12, 0)
+
+
+# --------------------------------------------------------------
+# Clock and cell
+# --------------------------------------------------------------
+
+def test_clock_edges_cross_mid_rail_on_time():
+    points = divider.clock(VDD, [(1e-9, 60e-12), (2e-9, 60e-12)], 3e-9)
+    waves = Waves([t for t, _ in points], {"clk": [v for _, v in points]})
+    assert waves.crossings("clk", VDD / 2, True) == [pytest.approx(1e-9)]
+    assert waves.crossings("clk", VDD / 2, False) == [pytest.approx(2e-9)]
+    assert slew(waves, "clk", VDD, 0, True) == pytest.approx(60e-12)
+
+
+def test_clock_pulse_shorter_than_its_edges_stays_in_the_rails():
+    points = divider.clock(VDD, [(1e-9, 60e-12), (1.02e-9, 60e-12)], 2e-9)
+    assert all(0 <= v <= VDD for _, v in points)
+    assert max(v for _, v in points) < VDD
+
+
+def test_clock_edge_before_time_zero():
+    with pytest.raises(divider.CharacteriseError):
+        divider.clock(VDD, [(10e-12, 60e-12)], 1e-9)
+
+
+def test_read_cell():
+    cell = divider.read_cell("ritog_tff2", config=CASES / "start.toml", extracted=CASES)
+    assert cell.ports == ("CLK", "Q", "QN", "VDD", "VSS")
+    assert set(cell.nets) == {"ma", "mb", "s1", "s2", "d", "ckn", "ckp"}
+    assert dict(cell.start)["mb"] == "vdd"
+
+
+def test_read_cell_without_netlist(tmp_path):
+    with pytest.raises(divider.CharacteriseError):
+        divider.read_cell("ritog_tff2", config=CASES / "start.toml", extracted=tmp_path)
+
+
+def test_read_cell_without_start(tmp_path):
+    config = tmp_path / "signoff.toml"
+    config.write_text('[[cell]]\nname = "ritog_tap"\nstart = {ma = "0"}\n')
+    with pytest.raises(divider.CharacteriseError):
+        divider.read_cell("ritog_tff2", config=config, extracted=CASES)
+
+
+def test_read_cell_start_on_a_missing_net(tmp_path):
+    config = tmp_path / "signoff.toml"
+    config.write_text('[[cell]]\nname = "ritog_tff2"\nstart = {master = "0"}\n')
+    with pytest.raises(divider.CharacteriseError):
+        divider.read_cell("ritog_tff2", config=config, extracted=CASES)
+
+
+def test_volts():
+    assert divider.volts("vdd", VDD) == VDD
+    assert divider.volts("0", VDD) == 0
+    with pytest.raises(divider.CharacteriseError):
+        divider.volts("half", VDD)
+
+
+# --------------------------------------------------------------
+# Corners and runs
+# --------------------------------------------------------------
+
+def test_corners_of_the_specification():
+    names = [corner.name for corner in kit.corners()]
+    assert names == ["typ_1p20V_25C", "slow_1p08V_125C"]
+    assert kit.corner("slow_1p08V_125C").cap == "wcs"
+
+
+def test_corner_without_supply(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "typ"\nprocess = "tt"\ntemp = 25\n')
+    with pytest.raises(kit.RunError):
+        kit.corners(path)
+
+
+def test_unknown_corner():
+    with pytest.raises(kit.RunError):
+        kit.corner("nokit_corner")
+
+
+def test_models_of_the_slow_corner():
+    lines = kit.models(kit.corner("slow_1p08V_125C"))
+    assert any(line.endswith("cornerMOSlv.lib mos_ss") for line in lines)
+    assert any(line.endswith("cornerCAP.lib cap_wcs") for line in lines)
+
+
+def test_run_fails_on_a_broken_deck(tmp_path):
+    with pytest.raises(kit.RunError):
+        kit.run(tmp_path, "* broken deck\nr1 a 0\n.control\ntran 1n 2n\nquit\n.endc\n.end\n", minutes=1)
+
+
+def test_run_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(kit.RunError):
+        kit.run(tmp_path, "* empty deck\n.end\n", minutes=1)
