@@ -9,8 +9,8 @@ The routed block proves that the library's row slices place, route and pass
 the kit's DRC and LVS beside the kit's own cells in a real block. It is placed
 and routed by OpenROAD with Tcl of this project (``block/flow.tcl``) on the
 files of the ``ihp-sg13g2`` platform of OpenROAD-flow-scripts under
-``$FLOW_HOME``, and it needs no Liberty for the library's cells, which are
-linked from their LEF. Its netlist, ``block/ritog_block.v``, is written by hand.
+``$FLOW_HOME``. It reads the kit's typical Liberty and the library's committed
+one (``lib/ritog_typ_1p20V_25C.lib``). Its netlist, ``block/ritog_block.v``, is written by hand.
 The instances it holds are given in the table below.
 
 .. list-table::

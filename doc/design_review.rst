@@ -134,7 +134,7 @@ The four cases below were found by reading the plan, and nothing was simulated f
      - Liberty's separate high and low minimum pulse widths let timing analysis accept a clock faster than the divider's loop can toggle, because the feedback path lies inside the cell.
      - moderate
      - Each divider gets a ``min_period`` on CLK, taken from the rate search at the slowest characterised slew and the largest output load, and checked with a divide run.
-     - Later step 3: ``min_period`` in the Liberty of ``ritog_tff2``. Later step 4: the rate search that sets it and a divide run at that period.
+     - Later step 4: the rate search that sets ``min_period`` and a divide run at that period. The Liberty of step 3 has no ``min_period`` yet (``doc/characterisation.rst``, Section 7).
    * - 19
      - ``ritog column --chain cmlbuf,cml2,cml2,cml2cmos`` wires the first divider's output straight to the clock of the second, which needs a level 0.35 V lower. The second clock pair is left with almost no drain-source voltage and cannot steer the tail current.
      - serious

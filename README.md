@@ -11,13 +11,17 @@ The two commands of the project are given below.
 
 | Command | Does |
 |---|---|
-| `make` | draws every slice into `build/gds`, writes its LEF to `build/lef` and places and routes the block in `build/block` |
-| `make test` | runs the unit tests, rebuilds every slice and the routed block from source, runs `signoff run` on each configuration and prints the open items of `signoff/pending`, with the time of each step |
+| `make` | draws every slice into `build/gds`, writes its LEF to `build/lef`, characterises the dividers into `build/lib` and places and routes the block in `build/block` |
+| `make test` | runs the unit tests, rebuilds every slice, its views and its Liberty and the routed block from source, runs `signoff run` on each configuration and prints the open items of `signoff/pending`, with the time of each step |
 
 `make rules` regenerates `rules/sg13g2.tsv` from the kit's deck. `make gds`
-never does, so that a patched table reaches the layout. `make block` places and
-routes the test block of `doc/block.rst` and writes the report of the kit
-reference's feedback wire, and `make docs` copies that report into `doc/`.
+never does, so that a patched table reaches the layout. `make lib` extracts
+each divider with `signoff extract` and characterises it at both core corners
+(`doc/characterisation.rst`). `make refresh` copies the rebuilt LEF and Liberty
+over the committed ones and writes `verilog/ritog.v` from the committed typical
+Liberty. `make block` places and routes the test block of `doc/block.rst` and
+writes the report of the kit reference's feedback wire, and `make docs` copies
+that report into `doc/`.
 `.ci/run` installs the Debian and PyPI packages that the project uses and then
 runs `make test`.
 
@@ -28,10 +32,11 @@ The project needs the tools below. The machine image provides them, and
 
 | Tool | Use |
 |---|---|
-| `signoff` | sign-off of the library: DRC, abutment, LVS, extraction, LEF, originality, Liberty and the specification's rows |
+| `signoff` | sign-off of the library: DRC, abutment, LVS, extraction, LEF, originality, Liberty, logic, arcs and the specification's rows |
 | KLayout with its Python module | drawing, and the kit's DRC deck under `signoff` |
 | Magic, Netgen | extraction and LVS under `signoff` |
-| ngspice 45 | simulation under `signoff` and in the project's benches |
+| ngspice 45 | characterisation, and simulation under `signoff` |
+| OpenSTA, Yosys, Icarus Verilog | reading the Liberty and Verilog models under `signoff` |
 | OpenROAD | placement, routing and parasitic extraction of the routed block |
 | IHP SG13G2 under `$PDK_ROOT` | rules, models and the kit's cells |
 | OpenROAD-flow-scripts under `$FLOW_HOME` | the `ihp-sg13g2` platform's LEF, GDS, power grid and extraction rules |
@@ -50,11 +55,12 @@ which lists every unmet figure and every part of the plan not built yet.
 | `ritog/frame.py` | the slice frame and its routing lanes |
 | `ritog/draw/` | primitives and the column compactor |
 | `ritog/slices/` | one generator a slice |
-| `ritog/views/` | the LEF writer |
+| `ritog/views/` | the LEF, Liberty and Verilog writers |
+| `ritog/characterise/` | corners, ngspice runs, waveform measurements and the divider's characterisation |
 | `ritog/wire.py` | the report of a routed net's parasitics against a hand estimate |
 | `block/` | the routed block: netlist, OpenROAD flow, power grid and GDS merge |
 | `cells/` | hand-written CDL |
-| `lef/` | committed LEF, equal to the rebuilt one |
+| `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog, equal to the rebuilt ones |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | unit tests; `tests/cases/` for inputs written here, `tests/faults/` for planted faults |
 | `doc/` | design notes and the design review |
