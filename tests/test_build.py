@@ -2,6 +2,7 @@
 # test_build.py  Slices drawn from the rule table
 # ==============================================================
 
+import re
 import subprocess
 import sys
 
@@ -36,7 +37,9 @@ def test_tff2_devices(drawn):
     layout.read(str(drawn / "ritog_tff2.gds"))
     cell = layout.cell("ritog_tff2")
     gates = (region(cell, layout, "GatPoly") & region(cell, layout, "Activ")).merged()
-    assert gates.count() == 26
+    fingers = sum(int(re.search(r"ng=(\d+)", line)[1]) for line in (ROOT / "cells" / "ritog_tff2.cdl").read_text().splitlines()
+                  if line.startswith("M"))
+    assert gates.count() == fingers
     outline = region(cell, layout, "prBoundary").bbox()
     assert outline.left == 0 and outline.bottom == 0
     assert outline.height() == FRAME.height and outline.width() % FRAME.site == 0

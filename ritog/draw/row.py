@@ -442,6 +442,9 @@ class Row:
                             gap_y = max(left.bottom - right.top, right.bottom - left.top)
                             if gap_y < space:
                                 x = max(x, before.x + left.right + space - right.left)
+            if placed and all(shape.layer == "Activ" and shape.net == INTERNAL for shape in column.shapes):
+                # A stack node alone has nothing that spaces it, so it goes between its two gates
+                x = max(x, placed[-1].x + rules.gate_length // 2 + rules.poly_space // 2)
             x = -(-x // grid) * grid
             if column.align:
                 site, offset = self.frame.site, self.frame.site // 2

@@ -2,116 +2,244 @@
 # tff2.py  Static CMOS master-slave toggle divider
 # ==============================================================
 
+from ritog.draw import primitives
 from ritog.draw.route import Router
 from ritog.draw.row import INTERNAL, Row, cmos_slice
+from ritog.draw.shapes import Label, Shape
 
 NAME = "ritog_tff2"
 
-# Finger widths in nm: (NMOS, PMOS)
+# Finger widths in nm and finger counts: (NMOS, PMOS, NMOS fingers, PMOS fingers)
 SIZES = {
-    "clock1":   (600, 900),
-    "clock2":   (600, 900),
-    "feedback": (600, 900),
-    "output":   (500, 750),
-    "master":   {"pass": (600, 900), "keep": (300, 450), "forward": (600, 900)},
-    "slave":    {"pass": (600, 900), "keep": (300, 450), "forward": (600, 900)},
+    "clock1":      (600, 900, 5, 5),
+    "clock2":      (600, 900, 4, 4),
+    "master_pass": (500, 750, 3, 3),
+    "slave_pass":  (375, 900, 4, 4),
+    "keep":        (300, 450, 1, 1),
+    "forward":     (600, 900, 3, 3),
+    "feedback":    (500, 750, 2, 2),
+    "output":      (500, 750, 3, 3),
 }
 
+# Clock buffer: the first stage drives CKNB from its first finger and CKNT
+# from the other four, and the second stage, fed from CKNT, drives CKPB and
+# CKPT from two fingers each. Every copy serves gates in one lane only (B: BL,
+# T: TL), so that the transmission gates and keepers, whose clocks swap lanes,
+# need no crossing. CKNB carries only the slave's transmission-gate NMOS and a
+# keeper, so that S1 falls as fast as it rises at a 50% input edge.
+CLOCK1_OUTPUTS = ("CKNB", "CKNT", "CKNT")
+CLOCK2_OUTPUTS = ("CKPB", "CKPT")
 
-def wider(*pairs):
-    """The larger NMOS and the larger PMOS of several (NMOS, PMOS) widths."""
-    return max(n for n, _ in pairs), max(p for _, p in pairs)
+
+def fingers(size):
+    n_fingers, p_fingers = size[2], size[3]
+    if n_fingers != p_fingers:
+        raise ValueError("an inverter or a transmission gate here has as many NMOS as PMOS fingers")
+    return n_fingers
 
 
 # --------------------------------------------------------------
-# Clock buffer and latches
+# Inverters and transmission gates
 # --------------------------------------------------------------
 
-def clock_buffer(row):
-    """CLK to CKN to CKP, two inverters sharing a supply column.
+def inverter(row, prefix, size, gate, out, gate_lane, out_lane, first="supply", shared=False):
+    """An inverter of several fingers, supply and output contacts alternating.
 
-    CKP is drawn next to the master latch, where it reaches the pass gate's
-    middle-lane contact in Metal1. CKN leaves in lane BL on Metal2."""
+    Gate pads in gate_lane and output straps with a via in out_lane are each
+    joined by a Metal2 wire. shared: the first contact is the column before.
+    Returns (gate columns, output columns)."""
     over = row.rules.gate_to_cont
-    first, second = SIZES["clock1"], SIZES["clock2"]
-    row.pin("clk_pin", "CLK", "N1", "TL")
-    row.widths(*first).contact("ckn", "CKN", "CKN", through=True, reach=("BL",), vias=("BL",))
-    row.widths(*first).gate("g_clock", "CLK", "CLK", pads=[("np", "TL", -over, False)])
-    row.widths(*wider(first, second)).contact("clock_supply", "VSS", "VDD", supply=True)
-    row.widths(*second).gate("g_ckn", "CKN", "CKN", pads=[("np", "ML", -over, False)])
-    row.widths(*second).contact("ckp", "CKP", "CKP", through=True)
-    row.wire("Metal1", "TL", "CLK", "clk_pin", "g_clock")
-    row.wire("Metal1", "ML", "CKN", "ckn", "g_ckn")
+    row.widths(size[0], size[1])
+    count = fingers(size)
+    kinds = ["supply", "out"] if first == "supply" else ["out", "supply"]
+    joined = sum(kinds[index % 2] == "out" for index in range(count + 1)) > 1
+    gates, outs = [], []
+    for index in range(count + 1):
+        kind = kinds[index % 2]
+        if index or not shared:
+            name = f"{prefix}c{index}"
+            if kind == "supply":
+                row.contact(name, "VSS", "VDD", supply=True)
+            else:
+                # A lone output takes its via from the router, so that no pad stands alone
+                row.contact(name, out, out, through=True, vias=(out_lane,) if joined else ())
+                outs.append(name)
+        if index < count:
+            # An ML pad leans towards the supply contact, away from the output strap
+            dx = (-over if kind == "supply" else over) if gate_lane == "ML" else 0
+            name = f"{prefix}g{index}"
+            row.gate(name, gate, gate, pads=[("np", gate_lane, dx, True)])
+            gates.append(name)
+    if len(gates) > 1:
+        row.wire("Metal2", gate_lane, gate, gates[0], gates[-1])
+    if len(outs) > 1:
+        row.wire("Metal2", out_lane, out, outs[0], outs[-1])
+    return gates, outs
 
 
-def latch(row, prefix, sizes, data, inner, out, pass_clock, hold_clock, data_vias=(), inner_vias=(), out_vias=()):
-    """Transmission-gate latch with a clocked feedback inverter, then its forward inverter.
+def transmission(row, prefix, size, data, inner, n_clock, p_clock):
+    """A transmission gate of several fingers from data to inner, ending on inner for the keeper.
 
-    pass_clock turns the input NMOS on; hold_clock the feedback NMOS. The
-    input NMOS shares its gate with the feedback PMOS (both pass_clock) and
-    the feedback NMOS with the input PMOS (both hold_clock), so no gate is
-    split. The input's two diffusions then lie in two columns."""
-    over = row.rules.gate_to_cont
-    (pass_n, pass_p), (keep_n, keep_p), forward = sizes["pass"], sizes["keep"], sizes["forward"]
-    row.widths(p=keep_p).contact(f"{prefix}p_supply", None, "VDD", supply=True)
-    row.gate(f"{prefix}g_hold_p", None, out, pads=[("p", "TL", over, True)])
-    row.widths(pass_n, keep_p).contact(f"{prefix}data_n", data, INTERNAL, vias=data_vias)
-    row.gate(f"{prefix}g_pass", pass_clock, pass_clock, pads=[("np", "ML", -over, False)])
-    row.widths(max(pass_n, keep_n), max(pass_p, keep_p))
-    row.contact(f"{prefix}inner", inner, inner, through=True, vias=inner_vias)
-    row.widths(keep_n, pass_p).gate(f"{prefix}g_hold", hold_clock, hold_clock, pads=[("np", "BL", 0, True)])
-    row.contact(f"{prefix}data_p", INTERNAL, data, vias=("P1",) if data_vias else ())
-    row.gate(f"{prefix}g_hold_n", out, None, pads=[("n", "BL", 0, True)])
-    row.widths(max(keep_n, forward[0]), forward[1]).contact(f"{prefix}supply", "VSS", "VDD", supply=True)
-    row.widths(*forward).gate(f"{prefix}g_forward", inner, inner, pads=[("np", "ML", -over, False)])
-    row.contact(f"{prefix}out", out, out, through=True, reach=("BL", "TL"), vias=("BL", "TL") + tuple(out_vias))
+    Each gate column is split: the NMOS piece is contacted in BL and the
+    PMOS piece in TL, and each row of pads is joined by Metal2. data straps
+    carry a via in N1 and inner straps one in P1."""
+    row.widths(size[0], size[1])
+    count = fingers(size)
+    gates, nets = [], []
+    for index in range(count + 1):
+        net = inner if (count - index) % 2 == 0 else data
+        row.contact(f"{prefix}c{index}", net, net, through=True, vias=("N1" if net == data else "P1",))
+        nets.append((f"{prefix}c{index}", net))
+        if index < count:
+            name = f"{prefix}g{index}"
+            row.gate(name, n_clock, p_clock, pads=[("n", "BL", 0, True), ("p", "TL", 0, True)])
+            gates.append(name)
+    row.wire("Metal2", "BL", n_clock, gates[0], gates[-1])
+    row.wire("Metal2", "TL", p_clock, gates[0], gates[-1])
+    data_columns = [name for name, net in nets if net == data]
+    inner_columns = [name for name, net in nets if net == inner]
+    if len(data_columns) > 1:
+        row.wire("Metal2", "N1", data, data_columns[0], data_columns[-1])
+    if len(inner_columns) > 1:
+        row.wire("Metal2", "P1", inner, inner_columns[0], inner_columns[-1])
+    return gates, data_columns, inner_columns
 
-    row.wire("Metal1", "ML", inner, f"{prefix}inner", f"{prefix}g_forward")
-    row.wire("Metal2", "TL", out, f"{prefix}g_hold_p", f"{prefix}out")
-    row.wire("Metal2", "BL", out, f"{prefix}g_hold_n", f"{prefix}out")
+
+def jog(row, column, net, first, last):
+    """A Metal2 jog at a gate pad, from the pad's lane to another."""
+    row.dogleg(column, net, first, last, dx=row.column(column).ends[first][0])
 
 
-def outputs(row):
-    """D, an inverter of S2, feeds the master, so that a driven node and not the
-    slave's latch node charges the master's pass gate. Q and QN are inverters
-    of S1 and S2, so that a load on them stays off the loop."""
-    over = row.rules.gate_to_cont
-    row.widths(*SIZES["feedback"]).contact("f_supply", "VSS", "VDD", supply=True)
-    row.gate("g_feedback", "S2", "S2", pads=[("np", "ML", -over, False)])
-    row.contact("feedback", "D", "D", through=True)
-    row.widths(*SIZES["output"]).contact("q", "Q", "Q", through=True, align=True, pin="Q")
-    row.gate("g_q", "S1", "S1", pads=[("np", "ML", over, True)])
-    row.contact("o_supply", "VSS", "VDD", supply=True)
-    row.gate("g_qn", "S2", "S2", pads=[("np", "TL", over, True)])
-    row.contact("qn", "QN", "QN", through=True, align=True, pin="QN")
+def latch(row, prefix, pass_size, data, inner, out, clocks):
+    """Transmission gate, keeper and forward inverter of one latch. clocks: the gates of the
+    transmission gate's NMOS and PMOS, then of the keeper's NMOS and PMOS.
 
-    row.wire("Metal1", "ML", "S2", "s_out", "g_feedback")
-    row.dogleg("g_q", "S1", "P2", "ML", dx=over)
-    row.wire("Metal2", "P2", "S1", "s_inner", "g_q")
-    row.wire("Metal2", "TL", "S2", "s_out", "g_qn")
+    The keeper is a clocked inverter next to the inner node: its clocked gates
+    (pads in BL and TL), a stack node, the gates of out (pad in ML) and the
+    supply contact that the forward inverter shares. inner reaches the forward
+    gates in P1 and out comes back to the keeper in N1."""
+    pass_n, pass_p, keep_n, keep_p = clocks
+    gates, data_columns, inner_columns = transmission(row, f"{prefix}t_", pass_size, data, inner, pass_n, pass_p)
+    row.widths(*SIZES["keep"][:2])
+    clock_gate = f"{prefix}k_clock"
+    row.gate(clock_gate, keep_n, keep_p, pads=[("n", "BL", 0, True), ("p", "TL", 0, True)])
+    row.contact(f"{prefix}k_stack", INTERNAL, INTERNAL)
+    data_gate = f"{prefix}k_data"
+    row.gate(data_gate, out, out, pads=[("np", "ML", 0, True)])
+    row.widths(*SIZES["forward"][:2]).contact(f"{prefix}k_supply", "VSS", "VDD", supply=True)
+    forward_gates, outs = inverter(row, f"{prefix}f_", SIZES["forward"], inner, out, "ML", "N1", shared=True)
+
+    jog(row, forward_gates[0], inner, "ML", "P1")
+    row.wire("Metal2", "P1", inner, inner_columns[0], forward_gates[0])
+    jog(row, data_gate, out, "ML", "N1")
+    row.wire("Metal2", "N1", out, data_gate, outs[-1])
+    return {"pass": gates, "data": data_columns, "inner": inner_columns, "clock": clock_gate,
+            "forward": forward_gates, "out": outs, "keep": data_gate}
 
 
 # --------------------------------------------------------------
 # Linear placement
 # --------------------------------------------------------------
 
-def build(rules, frame):
-    """The row of ritog_tff2: clock buffer, master (transparent while CLK is high), slave, outputs."""
-    row = Row(NAME, rules, frame)
-    clock_buffer(row)
-    latch(row, "m_", SIZES["master"], "D", "MA", "MB", "CKP", "CKN", out_vias=("N1", "P1"))
-    latch(row, "s_", SIZES["slave"], "MB", "S1", "S2", "CKN", "CKP", data_vias=("N1",), inner_vias=("P2",))
-    outputs(row)
+def clock_buffer(row):
+    """CLK to CKNT and CKNB, then CKNT to CKPB and CKPT. Returns the output columns by net and the
+    second stage's first gate."""
+    over = row.rules.gate_to_cont
+    outputs = {}
+    row.pin("clk_pin", "CLK", "N1", "TL", lanes=("ML",))
+    columns = [("c", CLOCK1_OUTPUTS[0])]
+    for net in CLOCK1_OUTPUTS[1:]:
+        columns += [("g", "CLK"), ("c", "VSS"), ("g", "CLK"), ("c", net)]
+    columns += [("g", "CLK"), ("c", "VSS")]
+    for net in CLOCK2_OUTPUTS:
+        columns += [("g", "CKNT"), ("c", net), ("g", "CKNT"), ("c", "VSS")]
+    gates = {"CLK": [], "CKNT": []}
+    for index, (kind, net) in enumerate(columns):
+        name = f"ck_{kind}{index}"
+        size = SIZES["clock1"] if index < len(columns) - 4 * len(CLOCK2_OUTPUTS) else SIZES["clock2"]
+        row.widths(size[0], size[1])
+        if kind == "c" and net == "VSS":
+            row.contact(name, "VSS", "VDD", supply=True)
+        elif kind == "c":
+            # CKNT's straps are joined in P1, and its last and CKPB's strap also
+            # reach the lane of their gates; the other outputs take their vias
+            # from the router
+            last = net == "CKNT" and index == max(k for k, (what, other) in enumerate(columns) if (what, other) == ("c", "CKNT"))
+            reach = ("TL",) if last else ("BL",) if net == "CKPB" else ()
+            vias = ("P1",) if net == "CKNT" else ()
+            row.contact(name, net, net, through=True, reach=reach, vias=vias + reach)
+            outputs.setdefault(net, []).append(name)
+        else:
+            left = columns[index - 1][1]
+            dx = -over if left == "VSS" else over
+            row.gate(name, net, net, pads=[("np", "ML", dx, True)])
+            gates[net].append(name)
+    row.wire("Metal2", "ML", "CLK", "clk_pin", gates["CLK"][-1])
+    row.wire("Metal2", "ML", "CKNT", gates["CKNT"][0], gates["CKNT"][-1])
+    jog(row, gates["CKNT"][0], "CKNT", "ML", "P1")
+    row.wire("Metal2", "P1", "CKNT", outputs["CKNT"][0], gates["CKNT"][0])
+    return outputs, gates["CKNT"][0]
 
-    row.wire("Metal1", "ML", "CKP", "ckp", "m_g_pass")
-    row.wire("Metal2", "BL", "CKN", "ckn", "m_g_hold")
-    row.wire("Metal2", "N1", "MB", "m_out", "s_data_n")
-    row.wire("Metal2", "P1", "MB", "m_out", "s_data_p")
-    Router(row).route({"CKP": ["ckp", "s_g_hold"], "CKN": ["ckn", "s_g_pass"],
-                       "D": ["m_data_n", "m_data_p", "feedback"]})
-    return row
+
+def build(rules, frame):
+    """The row of ritog_tff2: clock buffer, master (transparent while CLK is high), slave, feedback and
+    output inverters. D, an inverter of S2, feeds the master, so that a driven node and not the slave's
+    latch node charges the master's transmission gate. Q and QN are inverters of S1 and S2, so that a load
+    on them stays off the loop."""
+    row = Row(NAME, rules, frame)
+    outputs, buffer_gate = clock_buffer(row)
+
+    # Master and slave. The master's keeper is clocked as the slave's
+    # transmission gate, so their BL and TL wires run through
+    master = latch(row, "m_", SIZES["master_pass"], "D", "MA", "MB", ("CKPB", "CKNT", "CKNB", "CKPT"))
+    slave = latch(row, "s_", SIZES["slave_pass"], "MB", "S1", "S2", ("CKNB", "CKPT", "CKPB", "CKNT"))
+    row.wire("Metal2", "TL", "CKNT", outputs["CKNT"][-1], master["pass"][0])
+    row.wire("Metal2", "BL", "CKPB", outputs["CKPB"][0], master["pass"][0])
+    row.wire("Metal2", "BL", "CKNB", master["clock"], slave["pass"][0])
+    row.wire("Metal2", "TL", "CKPT", master["clock"], slave["pass"][0])
+
+    # CKNB and CKPT arrive over the master's BL and TL wires, so they come
+    # down to the master's keeper from N1 and P2
+    jog(row, master["clock"], "CKNB", "BL", "N1")
+    jog(row, master["clock"], "CKPT", "TL", "P2")
+    row.wire("Metal2", "N1", "MB", master["out"][0], slave["data"][-1])
+
+    # Feedback inverter S2 to D, then QN from S2 and Q from S1
+    feedback_gates, feedback = inverter(row, "fb_", SIZES["feedback"], "S2", "D", "ML", "P1")
+    jog(row, feedback_gates[0], "S2", "ML", "N1")
+    row.wire("Metal2", "N1", "S2", slave["keep"], feedback_gates[0])
+    qn_gates, qn = inverter(row, "qn_", SIZES["output"], "S2", "QN", "ML", "N1", shared=True)
+    row.wire("Metal2", "ML", "S2", feedback_gates[0], qn_gates[-1])
+    q_gates, q = inverter(row, "q_", SIZES["output"], "S1", "Q", "BL", "N1")
+    row.column(qn[-1]).align = True
+    row.column(q[-1]).align = True
+
+    Router(row).route({
+        "CKNT": [master["pass"][-1], slave["clock"]],
+        "CKPB": [master["pass"][-1], slave["clock"]],
+        "CKNB": [outputs["CKNB"][0], master["clock"]],
+        "CKPT": [outputs["CKPT"][0], master["clock"]],
+        "D":    [master["data"][0], feedback[0]],
+        "S1":   [slave["inner"][-1], q_gates[0]],
+    })
+    return row, {"Q": q[-1], "QN": qn[-1]}
 
 
 def layout(rules, frame):
-    """(shapes, labels) of the whole slice."""
-    return cmos_slice(build(rules, frame), frame)
+    """(shapes, labels) of the whole slice. The slice is wider than LU.a and LU.b allow from a tie outside
+    it, so it carries an ntap1 and a ptap1 under its rails, edge to edge as the tap slice does."""
+    row, pins = build(rules, frame)
+    for net, column in pins.items():
+        pin_column(row, column, net)
+    shapes, labels = cmos_slice(row, frame)
+    shapes += primitives.tie(rules, frame, row.width, "ntap1") + primitives.tie(rules, frame, row.width, "ptap1")
+    return shapes, labels
+
+
+def pin_column(row, name, net):
+    """Mark an output strap as the pin."""
+    column = row.column(name)
+    straps = [shape for shape in column.shapes if shape.layer == "Metal1" and shape.net == net]
+    strap = max(straps, key=lambda shape: shape.box.height())
+    column.shapes.append(Shape("Metal1.pin", strap.box, net))
+    column.labels.append(Label("Metal1.text", net, 0, row.plan.ml))
