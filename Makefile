@@ -19,7 +19,7 @@ RUN        = make block at $(COMMIT)
 step = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; \
        echo "step $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all gds lef extract lib verilog views rules block docs refresh unit signoff pending test clean
+.PHONY: all gds lef extract lib rate verilog views rules block docs refresh unit signoff pending test clean
 
 all: views lib block
 
@@ -52,6 +52,12 @@ extract: gds
 lib: lef extract
 	rm -rf build/char
 	$(PYTHON) -m ritog lib --run "make lib at $(COMMIT)"
+
+# Maximum toggle rate at the typical corner and 25% edges, which fails when
+# its second path, 1/(tCQ + tsu), lies more than 1.5 times away
+rate: extract
+	rm -rf build/rate
+	$(PYTHON) -m ritog rate ritog_tff2
 
 # Rebuilt views copied over the committed ones, Liberty first since the
 # Verilog model reads it
@@ -111,6 +117,7 @@ test:
 	$(call step,unit)
 	$(call step,views)
 	$(call step,lib)
+	$(call step,rate)
 	$(call step,block)
 	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	 echo "step signoff: $$(( $$(date +%s) - start )) s"; \

@@ -12,6 +12,8 @@ COMMANDS = {
     "lef":     ("ritog.views.lef",             "write the LEF abstracts from the GDS"),
     "lib":     ("ritog.characterise.library",  "characterise the row cells into Liberty"),
     "verilog": ("ritog.views.verilog",         "write the Verilog models from the typical Liberty"),
+    "bench":   ("ritog.characterise.benches",  "run a divide bench, alone or under signoff"),
+    "rate":    ("ritog.characterise.benches",  "find a divider's maximum toggle rate and check it on a second path"),
     "wire":    ("ritog.wire",                  "report a routed net's parasitics against a hand estimate"),
 }
 
@@ -31,7 +33,8 @@ def main(argv=None):
         print(f"ritog: unknown command {argv[0]!r}\n{usage()}", file=sys.stderr)
         return 2
     module = importlib.import_module(COMMANDS[argv[0]][0])
-    return module.main(argv[1:]) or 0
+    entry = getattr(module, f"{argv[0]}_main", None) or module.main
+    return entry(argv[1:]) or 0
 
 
 if __name__ == "__main__":

@@ -11,6 +11,8 @@ from ritog.characterise import divider, kit
 from ritog.characterise.waves import MeasureError, Waves, delay, slew
 
 CASES = Path(__file__).parent / "cases" / "characterise"
+NETLIST = CASES / "ritog_tff2.spice"
+CELL = divider.Cell("ritog_tff2", NETLIST, ("CLK", "Q", "QN", "VDD", "VSS"), (), ())
 VDD = 1.2
 
 
@@ -173,6 +175,7 @@ def figures(delay_at=None):
     found.capacitance = {"rise": 3e-15, "fall": 4e-15}
     found.leakage = {(0, 0): 400e-12, (1, 0): 410e-12, (0, 1): 420e-12, (1, 1): 430e-12}
     found.width = {"high": [80e-12, 90e-12, 150e-12], "low": [100e-12, 110e-12, 170e-12]}
+    found.period = 300e-12
     return found
 
 
@@ -215,6 +218,41 @@ def test_shortest_pulse_refuses_a_cell_that_never_toggles(monkeypatch, tmp_path)
 
 
 # --------------------------------------------------------------
+# Shortest period
+# --------------------------------------------------------------
+
+def fake_divides(limit, confirmed=True):
+    def divides(setting, folder, rate, share=0.25, state=None, load=10e-15):
+        assert share == 0.5 and state is None
+        if Path(folder).name == "confirm":
+            return confirmed, "" if confirmed else "output period 1 lasts too long"
+        return rate <= limit, ""
+    return divides
+
+
+def test_shortest_period_from_the_search(monkeypatch, tmp_path):
+    from ritog.characterise import divide
+    monkeypatch.setattr(divide, "divides", fake_divides(3.3e9))
+    found = divider.shortest_period(CELL, kit.corner("typ_1p20V_25C"), tmp_path)
+    step = (divide.SEARCH_HIGH / divide.SEARCH_LOW) ** (0.5 ** divide.SEARCH_STEPS)
+    assert 1 / 3.3e9 <= found <= step / 3.3e9
+
+
+def test_shortest_period_needs_its_confirming_run(monkeypatch, tmp_path):
+    from ritog.characterise import divide
+    monkeypatch.setattr(divide, "divides", fake_divides(3.3e9, confirmed=False))
+    with pytest.raises(MeasureError):
+        divider.shortest_period(CELL, kit.corner("typ_1p20V_25C"), tmp_path)
+
+
+def test_shortest_period_inside_the_search(monkeypatch, tmp_path):
+    from ritog.characterise import divide
+    monkeypatch.setattr(divide, "divides", fake_divides(1e12))
+    with pytest.raises(MeasureError):
+        divider.shortest_period(CELL, kit.corner("typ_1p20V_25C"), tmp_path)
+
+
+# --------------------------------------------------------------
 # Clock and cell
 # --------------------------------------------------------------
 
@@ -238,7 +276,7 @@ def test_clock_edge_before_time_zero():
 
 
 def test_read_cell():
-    cell = divider.read_cell("ritog_tff2", config=CASES / "start.toml", extracted=CASES)
+    cell = divider.read_cell("ritog_tff2", config=CASES / "start.toml", netlist=NETLIST)
     assert cell.ports == ("CLK", "Q", "QN", "VDD", "VSS")
     assert set(cell.nets) == {"ma", "mb", "s1", "s2", "d", "ckn", "ckp"}
     assert dict(cell.start)["mb"] == "vdd"
@@ -246,21 +284,21 @@ def test_read_cell():
 
 def test_read_cell_without_netlist(tmp_path):
     with pytest.raises(divider.CharacteriseError):
-        divider.read_cell("ritog_tff2", config=CASES / "start.toml", extracted=tmp_path)
+        divider.read_cell("ritog_tff2", config=CASES / "start.toml", netlist=tmp_path / "ritog_tff2.spice")
 
 
 def test_read_cell_without_start(tmp_path):
     config = tmp_path / "signoff.toml"
     config.write_text('[[cell]]\nname = "ritog_tap"\nstart = {ma = "0"}\n')
     with pytest.raises(divider.CharacteriseError):
-        divider.read_cell("ritog_tff2", config=config, extracted=CASES)
+        divider.read_cell("ritog_tff2", config=config, netlist=NETLIST)
 
 
 def test_read_cell_start_on_a_missing_net(tmp_path):
     config = tmp_path / "signoff.toml"
     config.write_text('[[cell]]\nname = "ritog_tff2"\nstart = {master = "0"}\n')
     with pytest.raises(divider.CharacteriseError):
-        divider.read_cell("ritog_tff2", config=config, extracted=CASES)
+        divider.read_cell("ritog_tff2", config=config, netlist=NETLIST)
 
 
 def test_volts():

@@ -32,6 +32,7 @@ def test_round_trip():
     assert timing.attributes["timing_type"] == "falling_edge"
     assert timing.one("cell_rise").numbers("values")[4] == pytest.approx(12e-3)
     assert cell.one("pin", "QN").attributes["max_capacitance"] == "0.01"
+    assert cell.one("pin", "CLK").attributes["min_period"] == "0.3"
 
 
 def test_mean_leakage_of_the_states():
@@ -66,6 +67,7 @@ def test_specify_takes_the_middle_entry():
     assert (float(rise), float(fall)) == (0.112, 0.312)
     assert "$width (posedge CLK, 0.080);" in models
     assert "$width (negedge CLK, 0.100);" in models
+    assert "$period (negedge CLK, 0.300);" in models
     assert "module ritog_fill4 ();" in models
 
 

@@ -66,6 +66,7 @@ class Figures:
     capacitance: dict = dataclasses.field(default_factory=dict)  # edge
     leakage: dict = dataclasses.field(default_factory=dict)      # (clock, state)
     width: dict = dataclasses.field(default_factory=dict)        # "high" or "low": [slew]
+    period: float = math.nan                                     # shortest clock period that divides
     check: tuple = ()                                            # (simulated, from the tables) J a cycle
 
 
@@ -83,8 +84,8 @@ def volts(text, vdd):
         raise CharacteriseError(f"{text!r} is no voltage; write a number or vdd") from None
 
 
-def read_cell(name, active="fall", config=CONFIG, extracted=EXTRACTED):
-    path = Path(extracted) / f"{name}.spice"
+def read_cell(name, active="fall", config=CONFIG, netlist=None):
+    path = Path(netlist) if netlist else EXTRACTED / f"{name}.spice"
     if not path.is_file():
         raise CharacteriseError(f"{path} is missing; run signoff extract first")
     text = path.read_text()
@@ -125,9 +126,15 @@ def ramp(slew):
 
 def clock(vdd, edges, end):
     """PWL points of a clock that starts low. edges: [(mid-swing time, slew)], rising first."""
+    return ramps(vdd, [(middle, ramp(slew)) for middle, slew in edges], end)
+
+
+def ramps(vdd, edges, end):
+    """PWL points of a clock that starts low. edges: [(mid-swing time, whole length of the edge)], rising first."""
     spans = []
-    for k, (middle, slew) in enumerate(edges):
-        length = ramp(slew)
+    for k, (middle, length) in enumerate(edges):
+        if length <= 0:
+            raise CharacteriseError("a clock edge has no length")
         if middle - length / 2 < 0:
             raise CharacteriseError("a clock edge starts before time zero")
         spans.append((middle - length / 2, middle + length / 2, 1 if k % 2 == 0 else -1))
@@ -318,6 +325,30 @@ def worse(first, second):
 
 
 # --------------------------------------------------------------
+# Shortest period
+# --------------------------------------------------------------
+
+def shortest_period(cell, corner, folder):
+    """1 / the maximum toggle rate with the slowest edge of the divide bench (half the period) and the
+    stated load on both outputs, from power-up; a last divide run confirms it as written."""
+    from ritog.characterise import divide
+
+    setting = divide.Setting(corner.vdd, kit.header(corner), cell)
+    specified = corner.param(f"rate_{cell.name.removeprefix('ritog_')}")
+    steps = iter(range(2 + divide.SEARCH_STEPS))
+    slowest = max(divide.SLEWS)
+    rate, note = divide.search(lambda rate: divide.divides(setting, Path(folder) / f"search{next(steps)}", rate, slowest)[0],
+                               specified)
+    if note:
+        raise MeasureError(f"{cell.name} at {corner.name}: the rate search ends {note}")
+    period = float(f"{1e9 / rate:.6g}") * 1e-9
+    ok, why = divide.divides(setting, Path(folder) / "confirm", 1 / period, slowest)
+    if not ok:
+        raise MeasureError(f"{cell.name} at {corner.name} fails at its shortest period {period * 1e12:.1f} ps: {why}")
+    return period
+
+
+# --------------------------------------------------------------
 # Energy cross-check
 # --------------------------------------------------------------
 
@@ -356,7 +387,8 @@ def characterise(cell, corner, folder):
     folder = Path(folder)
     grid = [(s, c) for s in range(len(SLEWS)) for c in range(len(LOADS))]
     widths = [(kind, s, state) for kind in ("high", "low") for s in range(len(SLEWS)) for state in (0, 1)]
-    jobs = [("table", point) for point in grid] + [("width", item) for item in widths] + [("leakage", None), ("check", None)]
+    jobs = [("period", None)] + [("table", point) for point in grid] + [("width", item) for item in widths]
+    jobs += [("leakage", None), ("check", None)]
 
     def work(job):
         kind, item = job
@@ -366,6 +398,8 @@ def characterise(cell, corner, folder):
             return shortest_pulse(cell, corner, folder / f"width_{item[0]}_{item[1]}_{item[2]}", item[0], SLEWS[item[1]], item[2])
         if kind == "leakage":
             return leakage(cell, corner, folder / "leakage")
+        if kind == "period":
+            return shortest_period(cell, corner, folder / "period")
         return cycle_energy(cell, corner, folder / "check", SLEWS[1], LOADS[1])
 
     results = dict(zip(jobs, pool.each(work, jobs)))
@@ -382,6 +416,7 @@ def characterise(cell, corner, folder):
     figures.leakage = results["leakage", None]
     for kind in ("high", "low"):
         figures.width[kind] = [worse(results["width", (kind, s, 0)], results["width", (kind, s, 1)]) for s in range(len(SLEWS))]
+    figures.period = results["period", None]
     simulated = results["check", None]
     figures.check = (simulated, predicted_cycle(figures, corner.vdd, 1, 1))
     if not agrees(*figures.check):

@@ -28,6 +28,13 @@ class Corner:
     res: str = "typ"
     cap: str = "typ"
     hbt: str = "typ"
+    params: tuple = ()
+
+    def param(self, name):
+        found = dict(self.params)
+        if name not in found:
+            raise RunError(f"corner {self.name} has no parameter {name}")
+        return float(found[name])
 
 
 def corners(path=LIMITS):
@@ -40,7 +47,8 @@ def corners(path=LIMITS):
     for entry in table.get("corner", []):
         try:
             found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ")))
+                                entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ"),
+                                tuple(entry.get("params", {}).items())))
         except (KeyError, TypeError, ValueError) as error:
             raise RunError(f"{path}: corner {entry.get('name', '?')} lacks {error}") from None
     if not found:

@@ -53,7 +53,7 @@ def main(argv=None):
         for corner in chosen:
             lines = []
             for name, active in DIVIDERS.items():
-                cell = divider.read_cell(name, active, extracted=args.extracted)
+                cell = divider.read_cell(name, active, netlist=Path(args.extracted) / f"{name}.spice")
                 if name not in size:
                     raise divider.CharacteriseError(f"{args.lef} has no macro {name}")
                 figures = divider.characterise(cell, corner, Path(args.runs) / corner.name / name)

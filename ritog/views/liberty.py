@@ -114,6 +114,7 @@ def divider_cell(name, area, figures, active, max_load):
         f"      capacitance : {(figures.capacitance['rise'] + figures.capacitance['fall']) / 2 / CAP:.6g};",
         f"      rise_capacitance : {figures.capacitance['rise'] / CAP:.6g};",
         f"      fall_capacitance : {figures.capacitance['fall'] / CAP:.6g};",
+        f"      min_period : {figures.period / TIME:.6g};",
         "      timing () {",
         '        related_pin : "CLK";',
         "        timing_type : min_pulse_width;",

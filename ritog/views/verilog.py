@@ -42,8 +42,10 @@ def divider_module(cell):
         timing = cell.one("pin", pin).one("timing")
         rise, fall = entry(timing, "cell_rise"), entry(timing, "cell_fall")
         paths.append(f"    ({edge} CLK => ({pin} : {other})) = ({rise:.3f}, {fall:.3f});")
-    width = cell.one("pin", "CLK").one("timing")
+    clock = cell.one("pin", "CLK")
+    width = clock.one("timing")
     high, low = entry(width, "rise_constraint"), entry(width, "fall_constraint")
+    period = clock.numbers("min_period")[0]
     return [
         "`celldefine",
         f"module {name} (CLK, Q, QN);",
@@ -64,6 +66,7 @@ def divider_module(cell):
         *paths,
         f"    $width (posedge CLK, {high:.3f});",
         f"    $width (negedge CLK, {low:.3f});",
+        f"    $period ({edge} CLK, {period:.3f});",
         "  endspecify",
         "endmodule",
         "`endcelldefine",

@@ -1,0 +1,271 @@
+# ==============================================================
+# divide.py  Divide criterion, divide bench and rate search
+# ==============================================================
+
+import dataclasses
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from ritog.characterise import divider, kit, pool
+from ritog.characterise.waves import MeasureError, Waves, slew
+
+# --------------------------------------------------------------
+# Criterion
+# --------------------------------------------------------------
+
+SETTLE        = 4        # output periods before judging
+JUDGED        = 8        # output periods judged
+PERIOD_SLACK  = 0.01
+HIGH, LOW     = 0.9, 0.1
+HIGH_WINDOW   = (0.1, 0.4)
+LOW_WINDOW    = (0.6, 0.9)
+
+# --------------------------------------------------------------
+# Runs
+# --------------------------------------------------------------
+
+LEAD          = 2        # input periods before the first clock edge
+LENGTH        = 28       # input periods of clock
+STEPS         = 100      # time steps an input period
+DEFAULT_SLEW  = 0.25     # whole edge, as a share of the input period
+SLEWS         = (0.05, 0.25, 0.5)
+STATED_LOAD   = divider.MAX_LOAD
+
+# Rate search and its second path
+SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS = 0.5, 3.0, 7
+AGREEMENT     = 1.5
+SETUP_SHORTEST, SETUP_LONGEST, SETUP_STEPS = 1e-12, 0.9e-9, 8
+
+
+@dataclasses.dataclass(frozen=True)
+class Setting:
+    """Where a run gets its models and its cell."""
+
+    vdd: float
+    header: str          # deck lines that load the models at the corner
+    cell: divider.Cell
+
+
+def judge(waves, name, vdd, period, first_edge, divide=2):
+    """(whether the output divides by `divide` in the judged window, why not)."""
+    wanted = divide * period
+    begin = first_edge + SETTLE * wanted
+    rises = waves.crossings(name, vdd / 2, True, begin)
+    if len(rises) < JUDGED + 1:
+        return False, f"{name} rises {len(rises)} times after settling, {JUDGED + 1} are needed"
+    for k in range(JUDGED):
+        start, end = rises[k], rises[k + 1]
+        length = end - start
+        if abs(length - wanted) > PERIOD_SLACK * wanted:
+            return False, f"output period {k + 1} of {name} lasts {length * 1e12:.1f} ps, not {wanted * 1e12:.1f} ps"
+        falls = waves.crossings(name, vdd / 2, False, start, end)
+        if len(falls) != 1:
+            return False, f"output period {k + 1} of {name} holds {len(falls)} falling crossings"
+        lowest = extreme(waves, name, start + HIGH_WINDOW[0] * length, start + HIGH_WINDOW[1] * length, min)
+        if lowest < HIGH * vdd:
+            return False, f"{name} falls to {lowest / vdd:.3f} of VDD in the high part of period {k + 1}"
+        highest = extreme(waves, name, start + LOW_WINDOW[0] * length, start + LOW_WINDOW[1] * length, max)
+        if highest > LOW * vdd:
+            return False, f"{name} rises to {highest / vdd:.3f} of VDD in the low part of period {k + 1}"
+    return True, ""
+
+
+def extreme(waves, name, start, end, pick):
+    """The least or greatest value of a column over [start, end], window ends included."""
+    values = [waves.at(name, start), waves.at(name, end)]
+    values += [value for t, value in zip(waves.time, waves[name]) if start < t < end]
+    return pick(values)
+
+
+def clock_edges(period, share, first):
+    """Mid-swing times and lengths of a 50% clock whose edges each last share of the period."""
+    if not 0 < share <= 0.5:
+        raise divider.CharacteriseError(f"an input edge of {share} of the period does not fit a 50% clock")
+    length = share * period
+    return [(first + k * period / 2, length) for k in range(2 * LENGTH)]
+
+
+def divide_deck(setting, period, share, state, loads, title):
+    """state: None for power-up (supply ramp, every node at 0 V), else 0 or 1 from the start nets."""
+    cell, vdd = setting.cell, setting.vdd
+    first = LEAD * period + share * period / 2
+    end = (LEAD + LENGTH) * period
+    points = " ".join(f"{t:.12g} {v:.6g}" for t, v in divider.ramps(vdd, clock_edges(period, share, first), end))
+    nodes = " ".join(port.lower() for port in cell.ports)
+    lines = [f"* {title}", setting.header.rstrip(), f'.include "{cell.netlist}"', f"xdut {nodes} {cell.name}", "vvss vss 0 0"]
+    if state is None:
+        lines.append(f"vvdd vdd 0 pwl(0 0 {period:.12g} {vdd:g} {end:.12g} {vdd:g})")
+    else:
+        lines.append(f"vvdd vdd 0 {vdd:g}")
+        for net, level in cell.start:
+            volts = divider.volts(level, vdd)
+            lines.append(f".ic v(xdut.{net})={(vdd - volts) if state else volts:.6g}")
+    lines += [f"vclk clk 0 pwl({points})"]
+    lines += [f"c{pin} {pin} 0 {load:.6g}" for pin, load in loads.items()]
+    step = period / STEPS
+    lines += [divider.OPTIONS, ".control", f"tran {step:.6g} {end:.12g} 0 {step:.6g}{' uic' if state is None else ''}",
+              "wrdata waves.txt v(clk) v(q) v(qn)", "quit", ".endc", ".end", ""]
+    return "\n".join(lines), first, end
+
+
+def divides(setting, folder, rate, share=DEFAULT_SLEW, state=None, load=STATED_LOAD):
+    """(whether both outputs divide correctly at rate, why not)."""
+    period = 1 / rate
+    start = "power-up" if state is None else f"state {state}"
+    text, first, end = divide_deck(setting, period, share, state, {"q": load, "qn": load},
+                                   f"{setting.cell.name} divide run at {rate / 1e9:.4g} GHz, edge {share:g} of the period, from {start}")
+    kit.run(folder, text)
+    waves = Waves.read(Path(folder) / "waves.txt", ("v(clk)", "v(q)", "v(qn)"), end)
+    for name in ("v(q)", "v(qn)"):
+        ok, why = judge(waves, name, setting.vdd, period, first)
+        if not ok:
+            return False, why
+    return True, ""
+
+
+# --------------------------------------------------------------
+# Rate search
+# --------------------------------------------------------------
+
+def search(works, specified, steps=SEARCH_STEPS, low=SEARCH_LOW, high=SEARCH_HIGH):
+    """The highest rate at which works(rate) holds, by bisection on a log scale between low and high times the
+    specified rate. Returns (rate, note); the note says where the rate lies at an end of the range."""
+    bottom, top = low * specified, high * specified
+    if not works(bottom):
+        raise MeasureError(f"the divider fails at {bottom / 1e9:.4g} GHz, the bottom of the search")
+    if works(top):
+        return top, "at or above the top of the search"
+    for _ in range(steps):
+        middle = math.sqrt(bottom * top)
+        if works(middle):
+            bottom = middle
+        else:
+            top = middle
+    return bottom, ""
+
+
+def agree(first, second, factor=AGREEMENT):
+    """Whether two rates lie within factor of each other."""
+    if not all(math.isfinite(value) and value > 0 for value in (first, second)):
+        return False
+    return max(first, second) / min(first, second) <= factor
+
+
+def later(first, second):
+    """The longer of two times: the loop must wait for both senses."""
+    return first if first >= second else second
+
+
+# --------------------------------------------------------------
+# Second path: 1 / (clock to fed-back data + master setup)
+# --------------------------------------------------------------
+
+def feedback_delay(setting, folder, rate, length):
+    """(the later of the rising and falling delays from the active clock edge to the fed-back net, in the loop,
+    and the longer of its edges from 0 to 100%, taken as 20 to 80% over 0.6). Clock edges last length."""
+    cell, period = setting.cell, 1 / rate
+    net = FEEDBACK[cell.name]
+    probe = f"v(xdut.{net})"
+    text, first, end = divide_deck(setting, period, length / period, 0, {"q": STATED_LOAD, "qn": STATED_LOAD},
+                                   f"{cell.name} clock to {net} at {rate / 1e9:.4g} GHz")
+    text = text.replace("wrdata waves.txt v(clk) v(q) v(qn)", f"wrdata waves.txt v(clk) v(q) v(qn) {probe}")
+    kit.run(folder, text)
+    waves = Waves.read(Path(folder) / "waves.txt", ("v(clk)", "v(q)", "v(qn)", probe), end)
+    delays, edges = {True: [], False: []}, []
+    active = [first + k * period / 2 for k in range(2 * LENGTH) if divider.toggles(cell, k)]
+    for edge in active[4:8]:
+        for rising in (True, False):
+            found = waves.crossings(probe, setting.vdd / 2, rising, edge, edge + period)
+            if found:
+                delays[rising].append(found[0] - edge)
+                edges.append(slew(waves, probe, setting.vdd, edge, rising, end=edge + period) / 0.6)
+    if not delays[True] or not delays[False]:
+        raise MeasureError(f"{net} does not follow the clock in {folder}")
+    return later(max(delays[True]), max(delays[False])), max(edges)
+
+
+def open_loop(netlist_text, name, net):
+    """The netlist with the fed-back net's drivers (devices from it to a supply) writing to a net of their own."""
+    supplies = {"vdd", "vss"}
+    lines, moved = [], 0
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx" and len(words) > 5 and net in (words[1], words[3]):
+            other = words[3] if words[1] == net else words[1]
+            if other.lower() in supplies:
+                words[1 if words[1] == net else 3] = f"{net}_open"
+                line, moved = " ".join(words), moved + 1
+        lines.append(line)
+    if moved < 2:
+        raise MeasureError(f"{name}: found {moved} drivers of {net}, expected an inverter")
+    return "\n".join(lines) + "\n"
+
+
+def setup_run(setting, folder, length, data_length, state, lead):
+    """(whether the master takes the new data, clock-to-Q delay) with the fed-back net driven from outside,
+    switching lead seconds before the active clock edge. Clock edges last length, the data edge data_length."""
+    cell, vdd = setting.cell, setting.vdd
+    net = FEEDBACK[cell.name]
+    rise, fall = 0.5e-9, 1.5e-9
+    end = fall + 1e-9
+    new = 1 - state
+    data_at = fall - lead
+    points = divider.ramps(vdd, [(rise, length), (fall, length)], end)
+    old_level, new_level = vdd * state, vdd * new
+    open_netlist = Path(folder) / "open.spice"
+    open_netlist.parent.mkdir(parents=True, exist_ok=True)
+    open_netlist.write_text(open_loop(cell.netlist.read_text(), cell.name, net))
+    nodes = " ".join(port.lower() for port in cell.ports)
+    edge, half = length / 2, data_length / 2
+    lines = [f"* {cell.name} setup of {net}, {lead * 1e12:.4g} ps ahead, from state {state}", setting.header.rstrip(),
+             f'.include "{open_netlist}"', f"xdut {nodes} {cell.name}", "vvss vss 0 0", f"vvdd vdd 0 {vdd:g}",
+             f"vclk clk 0 pwl({' '.join(f'{t:.12g} {v:.6g}' for t, v in points)})",
+             f"vdata xdut.{net} 0 pwl(0 {old_level:g} {data_at - half:.12g} {old_level:g} {data_at + half:.12g} {new_level:g} {end:.12g} {new_level:g})",
+             f"cq q 0 {STATED_LOAD:.6g}", f"cqn qn 0 {STATED_LOAD:.6g}"]
+    for node, level in cell.start:
+        if node != net:
+            volts = divider.volts(level, vdd)
+            lines.append(f".ic v(xdut.{node})={(vdd - volts) if state else volts:.6g}")
+    step = (end - rise) / (STEPS * 4)
+    lines += [divider.OPTIONS, ".control", f"tran {step:.6g} {end:.12g} 0 {step:.6g}", "wrdata waves.txt v(clk) v(q)",
+              "quit", ".endc", ".end", ""]
+    kit.run(folder, "\n".join(lines))
+    waves = Waves.read(Path(folder) / "waves.txt", ("v(clk)", "v(q)"), end)
+    if abs(waves.at("v(q)", end) - vdd * new) > 0.1 * vdd:
+        return False, math.inf
+    found = waves.crossings("v(q)", vdd / 2, new == 1, fall - edge, end)
+    return (True, found[-1] - fall) if found else (False, math.inf)
+
+
+def setup_time(setting, folder, length, data_length, state):
+    """The least lead, between SETUP_SHORTEST and SETUP_LONGEST, at which the clock-to-Q delay stays within
+    divider.PUSH_OUT of a long lead's."""
+    works, far = setup_run(setting, Path(folder) / "long", length, data_length, state, SETUP_LONGEST)
+    if not works:
+        raise MeasureError(f"the master does not take data set up {SETUP_LONGEST:.3g} s ahead ({folder})")
+    low, high = SETUP_SHORTEST, SETUP_LONGEST
+    for step in range(SETUP_STEPS):
+        middle = math.sqrt(low * high)
+        works, late = setup_run(setting, Path(folder) / f"step{step}", length, data_length, state, middle)
+        if works and late <= far * (1 + divider.PUSH_OUT):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def second_path(setting, folder, rate, share):
+    """(1 / (tCQ + tsu), tCQ, tsu) with clock edges of share of a period at rate; tCQ runs to the fed-back net,
+    and tsu is the later of the master's setup for both senses of the data."""
+    folder, length = Path(folder), share / rate
+    delay, data_length = feedback_delay(setting, folder / "loop", rate / 2, length)
+    setups = pool.each(lambda state: setup_time(setting, folder / f"setup_{state}", length, data_length, state), (0, 1))
+    setup = later(*setups)
+    return 1 / (delay + setup), delay, setup
+
+
+# The net at which the fed-back state enters the master
+FEEDBACK = {"ritog_tff2": "d"}
