@@ -55,7 +55,8 @@ Two contact columns in a row never share a diffusion.
 3 Ties, end caps and fill
 =========================
 
-CMOS row slices carry no tie. ``ritog_tap`` is two sites wide and holds one
+CMOS row slices carry no tie, except one wider than 20 um (``ritog_tff2``,
+Section 4), which ties itself as the tap slice does. ``ritog_tap`` is two sites wide and holds one
 ``ntap1`` under VDD and one ``ptap1`` under VSS, each an Activ strip from edge
 to edge with one contact centred on each site, where the kit's row cells put
 theirs, so that the ties of two rows sharing a rail meet contact for contact.
@@ -108,14 +109,13 @@ The classes that the LEF gives these slices are listed in the table below.
 ============
 
 ``ritog_tff2`` is the static CMOS master-slave toggle flip-flop, a divider by
-2 on the falling edge of CLK. One clock buffer (CLK to CKN to CKP) drives both
-latches. The master latch is transparent while CLK is high. Each latch is a
-transmission gate with a clocked feedback inverter, followed by a forward
-inverter. The master's input D is an inverter of the slave's output S2, so
-that a driven node and not the slave's latch node charges the master's
+2 on the falling edge of CLK. The master latch is transparent while CLK is
+high. Each latch is a transmission gate with a clocked keeper, followed by a
+forward inverter. The master's input D is an inverter of the slave's output
+S2, so that a driven node and not the slave's latch node charges the master's
 transmission gate. Q and QN are inverters of the slave's two latch nodes, so
-that a load on them stays off the loop. Its ports are given in the table
-below.
+that the stated load of 10 fF on each stays off the loop. Its ports are given
+in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -136,11 +136,56 @@ below.
      - supply
      - 1.20 V typical, 1.08 V slow
 
-The input gate's NMOS shares its gate column with the feedback inverter's
-PMOS, and the feedback NMOS with the input PMOS, so that no gate is split
-between the rows. The transmission gate's two diffusions then lie in two
-columns. The linear placement draws clock buffer, master, slave and output
-stage side by side in one row. The forward wire MB runs on Metal2 lanes N1
-and P1. The lane router of ``ritog/draw/route.py`` places the clocks and the
-fed-back D on Metal2 or Metal3 lanes. Its width and area are those of
-``lef/ritog.lef``.
+The devices are sized for the rate of 3.7 GHz typical with 10 fF on both
+outputs. The finger plan is given in the table below, as ``SIZES`` in
+``ritog/slices/tff2.py`` and ``cells/ritog_tff2.cdl`` hold it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - NMOS fingers
+     - PMOS fingers
+   * - Clock buffer, first stage (CLK to CKNB, CKNT)
+     - 1 + 4 of 0.60 um
+     - 1 + 4 of 0.90 um
+   * - Clock buffer, second stage (CKNT to CKPB, CKPT)
+     - 2 + 2 of 0.60 um
+     - 2 + 2 of 0.90 um
+   * - Master transmission gate
+     - 3 of 0.50 um
+     - 3 of 0.75 um
+   * - Slave transmission gate
+     - 4 of 0.375 um
+     - 4 of 0.90 um
+   * - Keepers
+     - 0.30 um, stacked
+     - 0.45 um, stacked
+   * - Forward inverters (MB, S2)
+     - 3 of 0.60 um
+     - 3 of 0.90 um
+   * - Feedback inverter (D)
+     - 2 of 0.50 um
+     - 2 of 0.75 um
+   * - Output inverters (Q, QN)
+     - 3 of 0.50 um
+     - 3 of 0.75 um
+
+A transmission gate's columns are split: the NMOS gate is contacted in BL and
+the PMOS gate in TL, and each lane joins its gates in Metal2. A keeper's
+clocked gates sit in the same two lanes, but with the clocks swapped, so the
+clock buffer drives four copies of the clock, each serving gates in one lane
+only (CKNB and CKPB in BL, CKNT and CKPT in TL). The master's keeper and the
+slave's transmission gate share CKNB and CKPT, which reach them over the
+master's wires on Metal3 and come down in N1 and P2. Splitting the first
+stage this way also keeps the slave's NMOS clock CKNB lightly loaded, so that
+S1 falls as fast as it rises at a 50% input edge. With the second stage fed
+from CKNB instead, Q's rising edge at 3.7 GHz and a 50% edge took 129 ps from
+10 to 90% and the cell failed the level window of the divide criterion.
+
+The slice is 61 sites wide, more than LU.a and LU.b allow from a tie outside
+it (20 um), so it carries an ``ntap1`` and a ``ptap1`` under its rails from
+edge to edge, drawn as the tap slice draws them. Signoff's DRC of a fill slice
+places it between two copies of the narrowest row cell with taps only at the
+row's ends, which a tapless cell of this width fails. Its width and area are
+those of ``lef/ritog.lef``.

@@ -21,10 +21,11 @@ module ritog_tff2 (CLK, Q, QN);
   not (QN, state);
 
   specify
-    (negedge CLK => (Q : QN)) = (0.162, 0.193);
-    (negedge CLK => (QN : Q)) = (0.261, 0.229);
-    $width (posedge CLK, 0.088);
-    $width (negedge CLK, 0.107);
+    (negedge CLK => (Q : QN)) = (0.137, 0.142);
+    (negedge CLK => (QN : Q)) = (0.182, 0.177);
+    $width (posedge CLK, 0.097);
+    $width (negedge CLK, 0.088);
+    $period (negedge CLK, 0.272);
   endspecify
 endmodule
 `endcelldefine
