@@ -138,8 +138,8 @@ more than a factor of 1.5. ``make docs`` copies the report into
 5 Results
 =========
 
-The figures below come from ``make block`` at commit fc7b15e, run on a
-machine of 8 cores, where the whole target took 4 s. The block holds 501
+The figures below come from ``make block`` at commit dcc22ae, run on a
+machine of 8 cores, where the whole target took about 7 s. The block holds 478
 instances, and the table gives them by cell.
 
 .. list-table::
@@ -154,13 +154,13 @@ instances, and the table gives them by cell.
    * - ``ritog_endcap``
      - 30
    * - ``ritog_fill4``, ``ritog_fill2``, ``ritog_fill1``
-     - 393, 27, 16
+     - 367, 26, 20
    * - ``sg13g2_dfrbp_1``, ``sg13g2_buf_4``, ``sg13g2_buf_1``, ``sg13g2_tiehi``
      - 1, 1, 4, 1
 
-The die is 100.80 um by 94.50 um, of which the core takes 3429 um2 and its
-cells 250 um2. The router left no violation and 322 um of signal wire. The
-kit reference's feedback wire is 11.04 um of Metal3 with four vias, 1.06 fF
-and 40.9 Ohm from ``Q_N`` to ``D`` (``doc/kit_reference_wire.rst``).
-``signoff run signoff/ritog.toml`` passed its check ``routed`` on this block,
-with the kit's DRC deck and LVS clean.
+The die is 100.80 um by 94.50 um, of which the core takes 3429 um2, its logic
+cells 435 um2 and its taps and end caps 200 um2 more. The router left no
+violation and 427 um of signal wire. The kit reference's feedback wire is
+11.04 um of Metal3 with four vias, 0.98 fF and 40.9 Ohm from ``Q_N`` to ``D``
+(``doc/kit_reference_wire.rst``). ``signoff run signoff/ritog.toml`` passed its
+check ``routed`` on this block, with the kit's DRC deck and LVS clean.

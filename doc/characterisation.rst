@@ -70,6 +70,10 @@ tolerance stops the slow-corner pulse runs with a time step too small.
      - 1
      - 10 cycles of a 1 GHz clock at 40 ps and 4 fF
      - the cross-check of Section 4
+   * - Shortest period
+     - a search of 9 divide runs and one more
+     - the divide bench of Section 5 at 50% edges and 10 fF, from power-up
+     - ``min_period``
 
 3 Definitions
 =============
@@ -104,6 +108,11 @@ The figures are defined as the table below gives them. Every entry that
        1 ns pulse. It is found by bisection in 8 logarithmic steps between
        2 ps and 1 ns, from state 0 and from state 1, and the longer of the two
        is given.
+   * - ``min_period``
+     - The reciprocal of the maximum toggle rate of Section 5 at the slowest
+       edge of the divide bench (half the period) with 10 fF on both outputs,
+       from power-up, rounded to six digits. A last divide run at that period
+       must pass, or ``ritog lib`` fails.
 
 4 Energy cross-check
 ====================
@@ -117,14 +126,46 @@ clock energy, half the four internal entries of Q and QN, and one CV2 of the
 load. ``ritog lib`` fails when the two differ by more than a factor of 1.15,
 which a doubled or a left-out share of the clock or output energy exceeds.
 
-5 Results of ritog_tff2
+5 Divide bench and rate search
+=============================
+
+``ritog bench divide_tff2`` applies the divide criterion of the plan to the
+extracted cell, with 10 fF on Q and on QN. The clock is a piecewise-linear
+source of 50% duty whose edges each last the given share of the period (5, 25
+or 50%, the last a triangle). From power-up the supply ramps from 0 V over the
+first input period with every node at 0 V, and the clock starts after two
+periods. From a state the nets under ``start`` are set for state 0, or
+inverted for state 1. The run lasts 28 input periods of clock at a time step of
+1/100 of the period. Over 8 output periods after 4 of settling, each period
+between two rising mid-rail crossings must hold one falling crossing, last two
+input periods within 1%, and stay above 90% of VDD from 0.1 to 0.4 of it and
+below 10% from 0.6 to 0.9. Both outputs are judged. Under ``signoff`` the
+bench reads ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST`` and the corner's
+``rate_tff2``, ``slew`` and ``from_state``, and prints ``divides = 1`` or
+``divides = 0``.
+
+``ritog rate`` finds the maximum toggle rate from power-up by bisection in 7
+logarithmic steps between half and three times the specification's rate. It
+assumes that a divider that fails at one rate fails at every higher one, which
+the extracted ``ritog_tff2`` does not quite meet at 50% edges: at the typical
+corner the search gives 3.673 GHz there while a run at 3.7 GHz passes. Beside
+the search it measures the second path, 1/(tCQ + tsu). tCQ runs from the
+active clock edge to the fed-back net D in the loop, the later of D's rise
+and fall, at half the rate with the same clock edges. tsu is the master's
+setup time at D, with D driven from a source and the feedback inverter moved
+to a net of its own: the least lead of D's edge before the clock edge at which
+Q still follows within 10% of a long lead's delay, bisected in 8 logarithmic
+steps between 1 ps and 0.9 ns for both senses of D, the later taken. The two
+rates must agree within a factor of 1.5, or ``make rate`` fails.
+
+6 Results of ritog_tff2
 =======================
 
-The figures below were made by ``make lib at commit 7ab9ce4`` (through ``make
-refresh``) on 8 cores, where ``ritog lib`` took 22 s for both corners. Another
-``make lib`` on the same code took 29 s and 159 CPU seconds with drawing and
-extraction, and gave the same Liberty. Delays and slews are given at the
-smallest grid point (10 ps, 1 fF) and the largest (120 ps, 10 fF).
+The Liberty figures below were made by ``make lib at commit 31cb745 with
+changes`` (through ``make refresh``, the change being the rebuilt LEF) on 8
+cores, where ``ritog lib`` took 144 s for both corners. Delays and slews are
+given at the smallest grid point (10 ps, 1 fF) and the largest (120 ps,
+10 fF).
 
 .. list-table::
    :header-rows: 1
@@ -133,52 +174,81 @@ smallest grid point (10 ps, 1 fF) and the largest (120 ps, 10 fF).
      - ``typ_1p20V_25C``
      - ``slow_1p08V_125C``
    * - CLK to Q, rise (smallest / largest)
-     - 130.3 / 228.5 ps
-     - 207.5 / 338.7 ps
+     - 116.8 / 183.7 ps
+     - 189.4 / 271.9 ps
    * - CLK to Q, fall
-     - 159.3 / 260.2 ps
-     - 254.5 / 391.5 ps
+     - 122.4 / 186.6 ps
+     - 195.3 / 275.7 ps
    * - CLK to QN, rise
-     - 233.8 / 319.9 ps
-     - 374.5 / 485.5 ps
+     - 165.0 / 221.5 ps
+     - 262.4 / 330.2 ps
    * - CLK to QN, fall
-     - 201.9 / 287.0 ps
-     - 323.7 / 435.1 ps
+     - 159.8 / 218.1 ps
+     - 258.6 / 327.4 ps
    * - ``min_pulse_width`` high at 10 ps (40 / 120 ps)
-     - 88.3 ps (92.6 / 150.5 ps)
-     - 146.9 ps (146.9 / 191.9 ps)
+     - 97.2 ps (97.2 / 140.0 ps)
+     - 158.0 ps (158.0 / 174.1 ps)
    * - ``min_pulse_width`` low at 10 ps (40 / 120 ps)
-     - 107.2 ps (112.5 / 170.0 ps)
-     - 170.0 ps (174.1 / 211.5 ps)
+     - 88.3 ps (94.9 / 161.9 ps)
+     - 143.4 ps (146.9 / 196.6 ps)
+   * - ``min_period``
+     - 272.2 ps (3.673 GHz)
+     - 450.3 ps (2.221 GHz)
    * - Leakage, mean of the states (least / most)
-     - 413 pW (399 / 437 pW)
-     - 2366 pW (2191 / 2544 pW)
+     - 1222 pW (1160 / 1280 pW)
+     - 7143 pW (6249 / 7703 pW)
    * - CLK capacitance
-     - 3.59 fF
-     - 3.49 fF
+     - 14.5 fF
+     - 14.0 fF
    * - Energy a clock cycle at 40 ps and 4 fF, free-running / from the tables
-     - 56.89 / 56.86 fJ
-     - 46.17 / 46.13 fJ
+     - 135.8 / 135.8 fJ
+     - 110.0 / 110.0 fJ
+
+The divide bench and the rate search on the same extracted netlist gave the
+figures in the table below, from runs on the code of commit 8fed230 (``ritog
+bench``, ``ritog rate``). Each rate is the last passing point of a search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start and edge
+     - ``typ_1p20V_25C``
+     - ``slow_1p08V_125C``
+   * - Power-up, 5%
+     - 4.167 GHz
+     - 2.519 GHz
+   * - Power-up, 25%
+     - 4.109 GHz
+     - 2.519 GHz
+   * - Power-up, 50%
+     - 3.673 GHz (3.7 GHz passes)
+     - 2.221 GHz
+   * - State 0 and state 1, 25%
+     - 4.109 GHz
+     - 2.519 GHz
+   * - Second path at 25%, 1/(tCQ + tsu)
+     - 4.953 GHz (tCQ 185.2 ps, tsu 16.7 ps), ratio 1.206
+     -
 
 QN is slower than Q by one inverter, since QN is buffered from the slave's
-second latch node. Both outputs are off the loop.
+second latch node. Both outputs are off the loop. The CLK pin carries 14.5 fF,
+more than the stated 10 fF load of an output, so one ``ritog_tff2`` cannot
+clock another within its ``max_capacitance`` (case 31 of the design review).
 
-6 Verilog model
+7 Verilog model
 ===============
 
 ``verilog/ritog.v`` holds a model of every slice. A divider is one state bit
 that starts at 0 and inverts on its clock edge, with Q and QN buffered from it.
 Its ``specify`` block gives the delays of CLK to Q and to QN at the middle grid
-point (40 ps, 4 fF) of the typical Liberty, and the high and low pulse widths
-at 10 ps as ``$width`` checks. The tap, end cap and fill slices are empty
-modules, as the kit's fill cells are.
+point (40 ps, 4 fF) of the typical Liberty, the high and low pulse widths at
+10 ps as ``$width`` checks and ``min_period`` as a ``$period`` check. The tap,
+end cap and fill slices are empty modules, as the kit's fill cells are.
 
-7 Open items
+8 Open items
 ============
 
-The Liberty has no ``min_period`` yet. It is to be the reciprocal of the
-maximum toggle rate from the rate search of the divide bench, at the slowest
-characterised slew and the stated load, and until then timing analysis can
-accept a clock faster than the loop toggles (case 18 of the design review).
 The tap, end cap and fill slices have no Liberty, since they have no pins but
-the supplies and the block flow places them from their LEF.
+the supplies and the block flow places them from their LEF. The clock energy
+of the edge that switches no output is checked only by the cross-check of
+Section 4.

@@ -47,7 +47,7 @@ The findings of the first review are given in the table below. The last column n
      - A fed-back flip-flop toggles once per input period, so its second-path rate is 1/(tCQ + tsu), about 3.9 GHz for ``sg13g2_dfrbp_1`` from the kit's Liberty. The formula 1/(2(tCQ + tsu)) gave 1.9 GHz, which failed every correct divider and passed a search that reported the output frequency. The self-oscillation frequency, also an output frequency, had the same error.
      - serious
      - The second path is 1/(tCQ + tsu) for CMOS and twice the self-oscillation frequency for current mode. The two paths must agree within a factor of 1.5.
-     - Later step 4: the rate cross-check and its unit tests, which feed it a halved and a doubled rate.
+     - ``make rate`` in CI (4.109 against 4.953 GHz for ``ritog_tff2``, a ratio of 1.206), and the unit tests ``test_agreement_refuses_a_halved_or_doubled_rate``.
    * - 7
      - At 0.25 s an input cycle, 24 output periods from three starts over 7 search steps, 3 slews and 2 corners cost 100 to 380 CPU minutes for the rate searches alone. The budget allowed 15, and 2 cores give 120 in all.
      - serious
@@ -124,7 +124,7 @@ The four cases below were found by reading the plan, and nothing was simulated f
      - The rate benches load a divider with one copy of its own clock pin and leave out the demultiplexer (the plan, Section 6.2). In ``ritog_tspc2`` pin QN is also the feedback node, so a 25 fF demultiplexer clock load through about 3 kOhm adds about 50 ps against 46 ps of slack at 5 GHz. Q2 of ``ritog_div4`` drives both its second stage and a demultiplexer.
      - serious
      - Every divider output is buffered from its feedback node, as ``ritog_tff2`` is drawn in step 1 (Q and QN are inverters driven from the slave's latch nodes). On the extracted ``ritog_tff2`` of step 1 at the typical corner, 25 fF on QN leaves the loop dividing by 2 at 2.5 and 3.0 GHz but takes QN's high level down to 0.63 and 0.48 of VDD inside the judged window, so the case holds for the outputs. A maximum external load is to be stated for every output, QN and Q2 included, its output inverter sized for it, and the load applied in the rate benches when they are built.
-     - Later step 4: spec rows ``tff2_divides`` and ``tff2_divides_from_states`` at the stated load. Later step 5: ``tspc2_divides``. Later step 6: ``div4_divides``.
+     - Spec rows ``tff2_divides`` and ``tff2_divides_from_states``, now passing at both corners with 10 fF on Q and QN (``max_capacitance`` in the Liberty). Later step 5: ``tspc2_divides``. Later step 6: ``div4_divides``.
    * - 17
      - At 6 GHz the output period of the current-mode divider is 333 ps and the divide criterion leaves about 67 ps for each transition, so RC must stay below about 30 ps (20 fF at 1.5 kOhm). The slave output carries at least 32 fF of 8 um gates. Widths and current scale together, so the pre-layout 6.4 GHz of the plan, Section 3, can only be the bare divider toggling.
      - serious
@@ -134,7 +134,7 @@ The four cases below were found by reading the plan, and nothing was simulated f
      - Liberty's separate high and low minimum pulse widths let timing analysis accept a clock faster than the divider's loop can toggle, because the feedback path lies inside the cell.
      - moderate
      - Each divider gets a ``min_period`` on CLK, taken from the rate search at the slowest characterised slew and the largest output load, and checked with a divide run.
-     - Later step 4: the rate search that sets ``min_period`` and a divide run at that period. The Liberty of step 3 has no ``min_period`` yet (``doc/characterisation.rst``, Section 7).
+     - ``min_period`` in the Liberty of ``ritog_tff2``, from the rate search at 50% edges and 10 fF, confirmed by a divide run at that period in ``ritog lib`` and its unit tests (``test_shortest_period_*``).
    * - 19
      - ``ritog column --chain cmlbuf,cml2,cml2,cml2cmos`` wires the first divider's output straight to the clock of the second, which needs a level 0.35 V lower. The second clock pair is left with almost no drain-source voltage and cannot steer the tail current.
      - serious
@@ -162,13 +162,13 @@ findings and what was done with them are given in the table below.
    * - 20
      - The toggle loop now holds three inverters (S2 and D added), and S2, its heaviest node, couples 1.0 fF to S1 where lanes P2 and TL run 4.3 um side by side. Measured on the extracted cell with the criterion of the plan, Section 6.2, it divides to 3.0 to 3.25 GHz typical and 1.96 to 2.14 GHz slow over 5, 25 and 50% edges, against 3.7 and 2.0 GHz, and below the kit reference's 3.24 GHz from power-up at its worst edge.
      - serious
-     - Open. A clocked-inverter master input driven by S2 and separate S1 and S2 lanes are the fixes proposed. A pre-layout study found the clocked-inverter input no faster than the driven inverter (within 2%), and a differential clocked-inverter latch pair reached about 5.2 and 3.1 GHz before layout at 25% edges, with its behaviour at slow edges not yet settled.
-     - Later step 4: spec rows ``tff2_divides`` and ``tff2_divides_from_states``, pending.
+     - Fixed by sizing. The cell was resized with multi-finger transmission gates and inverters (61 sites), and extracted it divides to 4.11 GHz typical and 2.52 GHz slow at 25% edges, 3.67 and 2.22 GHz at 50% (``doc/characterisation.rst``, Section 6). A study of clocked-inverter latches on the extracted wiring found them 17 to 29% slower than the resized transmission gates, and one clock buffer per latch no faster at equal width.
+     - Spec rows ``tff2_divides`` and ``tff2_divides_from_states`` at both corners.
    * - 21
      - The outputs were narrowed from 0.6/0.9 to 0.5/0.75 um for speed with a one-copy load, while finding 16 calls for outputs sized for a stated demultiplexer load.
      - serious
-     - Open. The load is stated and the outputs sized for it with the divide bench.
-     - Later step 4: the divide bench at the stated load.
+     - Fixed. The stated load is 10 fF on each output, and the output inverters have three fingers of 0.50 and 0.75 um.
+     - Spec rows ``tff2_divides`` and ``tff2_divides_from_states``, whose bench loads both outputs with 10 fF.
    * - 22
      - Pin access. Q's Metal2 track (x 10.80) is cut above the pin by the cell's own lanes P2 and TL, and CLK's track (x 0.24) passes Metal2 0.145 um away below the pin, under Mn.b, so Q leaves only toward VSS and CLK only toward VDD. A ``ritog_div4`` stage-to-stage wire cannot be one Metal2 wire.
      - serious
@@ -187,13 +187,13 @@ findings and what was done with them are given in the table below.
    * - 25
      - ``ritog_tff2`` has no D pin and Q is an inverter of S1, so Liberty's CLK to Q misses the S2 to D stage, and 1/(tCQ + tsu) of the plan, Section 6.3, cannot be taken from the cell's arcs.
      - moderate
-     - Open. The second path is measured on the internal nodes of the extracted netlist (CLK to D, and the setup time at D).
-     - Later step 4: the rate cross-check.
+     - Fixed. The second path is measured on the extracted netlist: CLK to D in the loop, and the setup time at D with the feedback inverter moved off D.
+     - ``make rate`` in CI, and the unit tests of ``tests/test_divide.py``.
    * - 26
      - The feedback fault of the plan, Section 10.2, feeds Q instead of QN back to the master, but QN no longer feeds the master.
      - minor
-     - Open. The patch rewires the master's input from D to an inverter of S1, in the generator and the CDL alike, so that the divider holds its state.
-     - Later step 4: ``tests/faults/tff2_q_feedback.patch``.
+     - Fixed. The patch drives D from an inverter of S1, in the generator and the CDL alike, so that the divider holds its state while LVS still matches.
+     - ``tests/faults/tff2_q_feedback.patch``, caught by the check logic.
    * - 27
      - The extracted netlist holds no wire resistance, about 80 Ohm of vias on D alone, while the kit reference's feedback wire carries resistance from OpenROAD.
      - minor
@@ -233,5 +233,37 @@ and its findings and what was done with them are given in the table below.
      - minor
      - Fixed in ``doc/frame.rst``, Section 3.
      - None needed.
+
+5 Resizing of ritog_tff2
+========================
+
+The resizing for the stated load changed the cell's width and added ties to
+it. No reviewer outside the work has read this change yet. The cases below
+were found while it was made, by running the checks and the benches named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 31
+     - The CLK pin of the resized ``ritog_tff2`` carries 14.5 fF at the typical corner, more than the 10 fF that an output may drive, so a ``ritog_tff2`` cannot clock another within its ``max_capacitance``, as ``ritog_div4`` needs.
+     - serious
+     - Open. The column's first stage needs a lighter clock input or a buffered output, to be settled with ``ritog_div4`` (step 6).
+     - Later step 6: spec rows ``div4_divides``.
+   * - 32
+     - The resized cell is 29.28 um wide. Signoff's DRC of a fill slice places it between two copies of the narrowest row cell with taps only at the row's ends, and a tapless ``ritog_tff2`` of that width left N+ and P+ Activ more than 20 um from a tie (LU.a, LU.b).
+     - serious
+     - Fixed. The cell carries an ``ntap1`` and a ``ptap1`` under its rails from edge to edge, as the tap slice does, and its CDL lists them.
+     - Checks drc, abutment, lvs and routed.
+   * - 33
+     - The rate search assumes that a divider failing at one rate fails at every higher one. At 50% edges and the typical corner the extracted cell fails at 3.67 to 3.7 GHz in the search and passes at 3.7 GHz, so ``min_period`` (272.2 ps) is longer than the specification's period (270.3 ps).
+     - moderate
+     - None now. The figure is the search's, and the spec row at 3.7 GHz passes on its own run.
+     - Spec row ``tff2_divides`` at 50%, and ``ritog lib``'s confirming run at ``min_period``.
 
 The last column of each table is kept up to date as the steps of the build order land.
