@@ -12,12 +12,16 @@ The two commands of the project are given below.
 | Command | Does |
 |---|---|
 | `make` | draws every slice into `build/gds`, writes its LEF to `build/lef`, characterises the dividers into `build/lib` and places and routes the block in `build/block` |
-| `make test` | runs the unit tests, rebuilds every slice, its views and its Liberty and the routed block from source, runs `signoff run` on each configuration and prints the open items of `signoff/pending`, with the time of each step |
+| `make test` | runs the unit tests, rebuilds every slice, its views and its Liberty and the routed block from source, finds the maximum toggle rate of `ritog_tff2` against its second path, runs `signoff run` on each configuration and prints the open items of `signoff/pending`, with the time of each step |
 
 `make rules` regenerates `rules/sg13g2.tsv` from the kit's deck. `make gds`
 never does, so that a patched table reaches the layout. `make lib` extracts
 each divider with `signoff extract` and characterises it at both core corners
-(`doc/characterisation.rst`). `make refresh` copies the rebuilt LEF and Liberty
+(`doc/characterisation.rst`). `make rate` runs the rate search of
+`ritog_tff2` at the typical corner and fails when its second path, 1/(tCQ +
+tsu), lies more than 1.5 times away. `ritog bench divide_tff2` is the divide
+bench that `signoff` runs for the specification's rows, and it runs alone as
+well (`--rate`, `--slew`, `--from-state`). `make refresh` copies the rebuilt LEF and Liberty
 over the committed ones and writes `verilog/ritog.v` from the committed typical
 Liberty. `make block` places and routes the test block of `doc/block.rst` and
 writes the report of the kit reference's feedback wire, and `make docs` copies
