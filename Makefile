@@ -104,7 +104,9 @@ docs: block
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: views lib
+# The Liberty is characterised once a run: test has made it already
+signoff: views
+	@test -f build/lib/ritog_typ_1p20V_25C.lib -a -f build/lib/ritog_slow_1p08V_125C.lib || $(MAKE) --no-print-directory lib
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
