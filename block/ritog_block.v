@@ -8,6 +8,7 @@ module ritog_block (clk, q2, q4, q8, ref_q);
 
   wire clk_buffered;
   wire stage1_q, stage2_q, stage3_q;
+  wire stage2_clk, stage3_clk;
   wire tie_high, kit_feedback, kit_q;
 
   sg13g2_buf_4 clock_buffer (.A(clk), .X(clk_buffered));
@@ -16,9 +17,13 @@ module ritog_block (clk, q2, q4, q8, ref_q);
   // Ripple chain of static dividers
   // ------------------------------------------------------------
 
+  // A divider's CLK pin (14.5 fF) is over the 10 fF that its Q may drive,
+  // so a kit buffer clocks each later stage
   ritog_tff2 stage1 (.CLK(clk_buffered), .Q(stage1_q), .QN());
-  ritog_tff2 stage2 (.CLK(stage1_q),     .Q(stage2_q), .QN());
-  ritog_tff2 stage3 (.CLK(stage2_q),     .Q(stage3_q), .QN());
+  sg13g2_buf_4 stage2_buffer (.A(stage1_q), .X(stage2_clk));
+  ritog_tff2 stage2 (.CLK(stage2_clk),   .Q(stage2_q), .QN());
+  sg13g2_buf_4 stage3_buffer (.A(stage2_q), .X(stage3_clk));
+  ritog_tff2 stage3 (.CLK(stage3_clk),   .Q(stage3_q), .QN());
 
   sg13g2_buf_1 out2 (.A(stage1_q), .X(q2));
   sg13g2_buf_1 out4 (.A(stage2_q), .X(q4));

@@ -42,8 +42,8 @@ MN_FB D S2 VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=2
 MP_FB D S2 VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=2
 
 * well and substrate ties under the rails, as wide as the slice
-XW0 VDD VDD ntap1 w=0.3u l=28.80u
-XS0 VSS VSS ptap1 w=0.3u l=28.80u
+XW0 VDD VDD ntap1 w=0.3u l=29.28u
+XS0 VSS VSS ptap1 w=0.3u l=29.28u
 
 * output buffers, off the loop
 MN_Q Q S1 VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=3

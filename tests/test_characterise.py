@@ -234,8 +234,7 @@ def test_shortest_period_from_the_search(monkeypatch, tmp_path):
     from ritog.characterise import divide
     monkeypatch.setattr(divide, "divides", fake_divides(3.3e9))
     found = divider.shortest_period(CELL, kit.corner("typ_1p20V_25C"), tmp_path)
-    step = (divide.SEARCH_HIGH / divide.SEARCH_LOW) ** (0.5 ** divide.SEARCH_STEPS)
-    assert 1 / 3.3e9 <= found <= step / 3.3e9
+    assert 1 / 3.3e9 <= found <= (1 + divide.PERIOD_BRACKET) / 3.3e9
 
 
 def test_shortest_period_needs_its_confirming_run(monkeypatch, tmp_path):

@@ -330,15 +330,15 @@ def worse(first, second):
 
 def shortest_period(cell, corner, folder):
     """1 / the maximum toggle rate with the slowest edge of the divide bench (half the period) and the
-    stated load on both outputs, from power-up; a last divide run confirms it as written."""
+    stated load on both outputs, from power-up, bisected to 0.2 %; a last divide run confirms it as written."""
     from ritog.characterise import divide
 
     setting = divide.Setting(corner.vdd, kit.header(corner), cell)
     specified = corner.param(f"rate_{cell.name.removeprefix('ritog_')}")
-    steps = iter(range(2 + divide.SEARCH_STEPS))
+    steps = iter(range(2 + divide.SEARCH_STEPS + divide.MORE_STEPS))
     slowest = max(divide.SLEWS)
     rate, note = divide.search(lambda rate: divide.divides(setting, Path(folder) / f"search{next(steps)}", rate, slowest)[0],
-                               specified)
+                               specified, bracket=divide.PERIOD_BRACKET)
     if note:
         raise MeasureError(f"{cell.name} at {corner.name}: the rate search ends {note}")
     period = float(f"{1e9 / rate:.6g}") * 1e-9

@@ -1,0 +1,224 @@
+# ==============================================================
+# tspc2.py  True single-phase clock toggle divider
+# ==============================================================
+
+from ritog.draw.route import Router
+from ritog.draw.row import Row, cmos_slice
+from ritog.draw.shapes import Label, Shape
+
+NAME = "ritog_tspc2"
+
+# Finger widths in nm: (NMOS, PMOS), or by device within a stage
+SIZES = {
+    "clock1":  (500, 750),
+    "clock2":  (500, 750),
+    "stage1":  {"n": 600, "p_feedback": 750, "p_clock": 835},
+    "stage2":  {"n": 500, "p": 600},
+    "stage3":  {"n": 600, "p": 900},
+    "fn":      (400, 600),
+    "fp":      (325, 490),
+    "output":  (400, 600),
+}
+
+
+# Links left to the lane router, in the order routed
+LINKS = [
+    ("B",   "m_c5", "s_g1"),
+    ("X1",  "m_c3", "m_c7"),
+    ("A",   "m_c0", "m_g3"),
+    ("CKI", "m_g2", "m_g4"),
+    ("CKI", "m_g4", "s_g0"),
+    ("B",   "m_c2", "m_c5"),
+    ("F",   "m_g3", "m_g6"),
+]
+
+
+def wider(*pairs):
+    """The larger NMOS and the larger PMOS of several (NMOS, PMOS) widths."""
+    return max(n for n, _ in pairs), max(p for _, p in pairs)
+
+
+# --------------------------------------------------------------
+# Inverters and clock buffer
+# --------------------------------------------------------------
+
+def inverter(row, prefix, size, gate, out, fingers, first_via=False, pin=None):
+    """An inverter of several fingers from a supply contact to a supply contact.
+
+    The gates are joined by Metal1 in ML, which the output contacts leave
+    free: their NMOS and PMOS straps are joined by Metal2 from N1 to P1,
+    and the outputs by Metal2 in N1. first_via puts a via on the first
+    gate's pad. pin: the index of the output that carries the pin, on a
+    site centre and reaching BL. Returns (gate columns, output columns)."""
+    row.widths(*size)
+    gates, outs = [], []
+    pin_index = None if pin is None else range(0, fingers, 2)[pin] + 1
+    for index in range(fingers):
+        name = f"{prefix}g{index}"
+        row.gate(name, gate, gate, pads=[("np", "ML", 0, first_via and index == 0)])
+        gates.append(name)
+        name = f"{prefix}c{index + 1}"
+        if index % 2 == 0:
+            reach = ("BL",) if index + 1 == pin_index else ()
+            row.contact(name, out, out, reach=reach, vias=("N1", "P1"), align=bool(reach))
+            row.dogleg(name, out, "N1", "ML")
+            row.dogleg(name, out, "ML", "P1")
+            outs.append(name)
+        else:
+            row.contact(name, "VSS", "VDD", supply=True)
+    if len(gates) > 1:
+        row.wire("Metal1", "ML", gate, gates[0], gates[-1])
+    if len(outs) > 1:
+        row.wire("Metal2", "N1", out, outs[0], outs[-1])
+    return gates, outs
+
+
+def clock_buffer(row):
+    """CLK to CKN in two fingers, then CKN to CKI in four, on one diffusion.
+
+    CLK runs from the pin on Metal1 in ML; CKN and CKI leave their outputs
+    on Metal2 in ML."""
+    row.pin("clk_pin", "CLK", "N1", "TL")
+    row.widths(*SIZES["clock1"]).contact("ck1_c0", "VSS", "VDD", supply=True)
+    first, (ckn,) = inverter(row, "ck1_", SIZES["clock1"], "CLK", "CKN", 2)
+    row.widths(*wider(SIZES["clock1"], SIZES["clock2"]))
+    second, clocks = inverter(row, "ck2_", SIZES["clock2"], "CKN", "CKI", 4, first_via=True)
+    row.wire("Metal1", "ML", "CLK", "clk_pin", first[0])
+    row.wire("Metal2", "ML", "CKN", ckn, second[0])
+    return clocks[-1]
+
+
+# --------------------------------------------------------------
+# Master and slave halves
+# --------------------------------------------------------------
+
+def master(row):
+    """Stages 1 and 2 interleaved in seven gate columns.
+
+    The PMOS of stage 1 (MP1, MP2) and the NMOS of stage 2 (MN2, MN3) share
+    most columns. Where a column's gates differ, the NMOS piece is contacted
+    in BL and the PMOS piece in TL. Every stack node is contacted, so that
+    the fingers of one device stay in parallel."""
+    stage1, stage2 = SIZES["stage1"], SIZES["stage2"]
+
+    # MN3 under MP2 on CKI
+    row.widths(stage2["n"], stage1["p_clock"])
+    row.contact("m_c0", "B", "A", vias=("N1", "P1"))
+    row.gate("m_g0", "CKI", "CKI", pads=[("np", "ML", 0, True)])
+    row.contact("m_c1", "X2", "X1", reach=("BL", "TL"), vias=("BL", "TL"))
+    row.gate("m_g1", "CKI", "CKI", pads=[("np", "ML", 0, False)])
+    row.contact("m_c2", "B", "A", vias=("N1", "P1"))
+    row.gate("m_g2", "CKI", "CKI", pads=[("np", "ML", 0, False)])
+    row.widths(stage2["n"], max(stage1["p_clock"], stage1["p_feedback"]))
+    row.contact("m_c3", "X2", "X1", reach=("BL", "TL"), vias=("BL", "N1", "TL"))
+
+    # MN2 on A under MP1 on F and MP3 on CKI
+    row.widths(stage2["n"], stage1["p_feedback"])
+    row.gate("m_g3", "A", "F", pads=[("n", "BL", 0, True), ("p", "TL", 0, False)])
+    row.contact("m_c4", "VSS", "VDD", supply=True)
+    row.widths(stage2["n"], stage2["p"])
+    row.gate("m_g4", "A", "CKI", pads=[("n", "BL", 0, True), ("p", "TL", 0, True)])
+    row.contact("m_c5", "X2", "B", vias=("N1", "P1"))
+    row.gate("m_g5", "A", "CKI", pads=[("n", "BL", 0, True), ("p", "TL", 0, True)])
+    row.widths(stage1["n"], max(stage2["p"], stage1["p_feedback"]))
+    row.contact("m_c6", "VSS", "VDD", supply=True)
+
+    # MN1 under MP1 on F
+    row.widths(stage1["n"], stage1["p_feedback"])
+    row.gate("m_g6", "F", "F", pads=[("np", "TL", 0, True)])
+    row.contact("m_c7", "A", "X1", reach=("BL",), vias=("BL",))
+
+    row.wire("Metal2", "P1", "A", "m_c0", "m_c2")
+    row.wire("Metal2", "N1", "B", "m_c0", "m_c2")
+    row.wire("Metal2", "BL", "X2", "m_c1", "m_c3")
+    row.wire("Metal2", "N1", "X2", "m_c3", "m_c5")
+    row.wire("Metal2", "TL", "X1", "m_c1", "m_c3")
+    row.wire("Metal2", "BL", "A", "m_g3", "m_c7")
+    row.wire("Metal2", "TL", "CKI", "m_g4", "m_g5")
+    row.wire("Metal1", "ML", "CKI", "m_g0", "m_g2")
+
+
+def slave(row):
+    """Stage 3: MP4 over MN5 on B, with MN4 on CKI alone at each end.
+
+    The two NMOS ends and the two PMOS drains of F are joined by Metal1 in
+    TL and by the Metal2 wire in TL that comes from the master's MP1 gate."""
+    stage3 = SIZES["stage3"]
+    row.widths(stage3["n"], stage3["p"])
+    row.contact("s_c0", "F", None, reach=("TL",), vias=("TL",))
+    row.gate("s_g0", "CKI", None, pads=[("n", "BL", 0, True)])
+    row.contact("s_c1", "X3", "F", reach=("TL",), vias=("N1",))
+    row.gate("s_g1", "B", "B", pads=[("np", "ML", 0, False)])
+    row.contact("s_c2", "VSS", "VDD", supply=True)
+    row.gate("s_g2", "B", "B", pads=[("np", "ML", 0, False)])
+    row.contact("s_c3", "X3", "F", reach=("TL",), vias=("N1",))
+    row.gate("s_g3", "CKI", None, pads=[("n", "BL", 0, True)])
+    row.contact("s_c4", "F", None, reach=("TL",), vias=("TL",))
+
+    row.wire("Metal2", "N1", "X3", "s_c1", "s_c3")
+    row.wire("Metal2", "BL", "CKI", "s_g0", "s_g3")
+    row.wire("Metal1", "ML", "B", "s_g1", "s_g2")
+    row.wire("Metal1", "TL", "F", "s_c0", "s_c1")
+    row.wire("Metal1", "TL", "F", "s_c3", "s_c4")
+
+
+# --------------------------------------------------------------
+# Output buffers
+# --------------------------------------------------------------
+
+def outputs(row):
+    """FN and FP from F in two fingers each, then Q from FN and QN from FP in four.
+
+    F comes in on Metal1 in ML from the slave's last strap. FN reaches the
+    gates of FP and Q on Metal2 in ML, FP those of QN on Metal2 in TL."""
+    row.widths(*SIZES["fn"]).contact("fn_c0", "VSS", "VDD", supply=True)
+    f_gates, (fn,) = inverter(row, "fn_", SIZES["fn"], "F", "FN", 2)
+    row.widths(*SIZES["fp"])
+    row.gate("fp_g0", "FN", "FN", pads=[("np", "ML", 0, True)])
+    row.contact("fp_c1", "FP", "FP", reach=("TL",), vias=("N1", "P1", "TL"))
+    row.dogleg("fp_c1", "FP", "N1", "P1")
+    row.gate("fp_g1", "FN", "FN", pads=[("np", "ML", 0, False)])
+    row.widths(*wider(SIZES["fp"], SIZES["output"])).contact("fp_c2", "VSS", "VDD", supply=True)
+    q_gates, q_outs = inverter(row, "q_", SIZES["output"], "FN", "Q", 4, pin=0)
+    qn_gates, qn_outs = inverter(row, "qn_", SIZES["output"], "FP", "QN", 4, first_via=True, pin=-1)
+
+    row.wire("Metal1", "ML", "F", "s_c4", f_gates[-1])
+    row.wire("Metal2", "ML", "FN", fn, "fp_g0")
+    row.wire("Metal1", "ML", "FN", "fp_g0", q_gates[-1])
+    row.dogleg(qn_gates[0], "FP", "ML", "TL")
+    row.wire("Metal2", "TL", "FP", "fp_c1", qn_gates[0])
+    return {"Q": q_outs[0], "QN": qn_outs[-1]}
+
+
+# --------------------------------------------------------------
+# Linear placement
+# --------------------------------------------------------------
+
+def build(rules, frame):
+    """The row of ritog_tspc2: clock buffer, master half, slave half, outputs."""
+    row = Row(NAME, rules, frame)
+    clock = clock_buffer(row)
+    master(row)
+    row.wire("Metal2", "ML", "CKI", clock, "m_g0")
+    slave(row)
+    pins = outputs(row)
+    row.wire("Metal2", "TL", "F", "m_g6", "s_c4")
+
+    # One router per link: a router that draws two links of a net through
+    # one column can take the second from an end that the first one added,
+    # which its search did not hold free.
+    for net, first, last in LINKS:
+        Router(row).route({net: [first, last]})
+    return row, pins
+
+
+def layout(rules, frame):
+    """(shapes, labels) of the whole slice, with a pin on one strap of each output."""
+    row, pins = build(rules, frame)
+    for net, name in pins.items():
+        column = row.column(name)
+        strap = max((shape for shape in column.shapes if shape.layer == "Metal1" and shape.net == net),
+                    key=lambda shape: shape.box.height())
+        column.shapes.append(Shape("Metal1.pin", strap.box, net))
+        column.labels.append(Label("Metal1.text", net, 0, (strap.box.bottom + strap.box.top) // 2))
+    return cmos_slice(row, frame)
