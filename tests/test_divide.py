@@ -176,10 +176,15 @@ def test_search_ends_next_to_the_edge_of_working():
     assert edge / step <= found <= edge and note == ""
 
 
-@pytest.mark.parametrize("edge", [3.705e9, 3.6735e9, 4.52e9])
+@pytest.mark.parametrize("edge", [3.705e9, 3.6735e9, 4.52e9, 11.0e9])
 def test_bracketed_search_ends_within_its_bracket(edge):
     found, note = divide.search(lambda rate: rate <= edge, 3.7e9, bracket=divide.PERIOD_BRACKET)
     assert edge / (1 + divide.PERIOD_BRACKET) <= found <= edge and note == ""
+
+
+def test_bracketed_search_keeps_a_specified_rate_that_works():
+    found, _ = divide.search(lambda rate: rate <= 3.7001e9, 3.7e9, bracket=divide.PERIOD_BRACKET)
+    assert found >= 3.7e9
 
 
 def test_search_refuses_a_divider_that_fails_at_its_bottom():

@@ -36,7 +36,7 @@ STATED_LOAD   = divider.MAX_LOAD
 
 # Rate search and its second path
 SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS = 0.5, 3.0, 7
-PERIOD_BRACKET, MORE_STEPS = 0.002, 4     # the shortest period's search goes on to 0.2 %
+PERIOD_BRACKET, MORE_STEPS = 0.002, 5     # the shortest period's search goes on to 0.2 %
 AGREEMENT     = 1.5
 SETUP_SHORTEST, SETUP_LONGEST, SETUP_STEPS = 1e-12, 0.9e-9, 8
 
@@ -133,10 +133,13 @@ def divides(setting, folder, rate, share=DEFAULT_SLEW, state=None, load=STATED_L
 
 def search(works, specified, steps=SEARCH_STEPS, low=SEARCH_LOW, high=SEARCH_HIGH, bracket=None):
     """The highest rate at which works(rate) holds, by bisection on a log scale between low and high times the
-    specified rate. With bracket, the bisection goes on until top / bottom is at most 1 + bracket, at most
-    MORE_STEPS steps more. Returns (rate, note); the note says where the rate lies at an end of the range."""
+    specified rate. With bracket, the specified rate is tried first and, where it works, the search starts from
+    it, and the bisection goes on until top / bottom is at most 1 + bracket, at most MORE_STEPS steps more.
+    Returns (rate, note); the note says where the rate lies at an end of the range."""
     bottom, top = low * specified, high * specified
-    if not works(bottom):
+    if bracket and works(specified):
+        bottom = specified
+    elif not works(bottom):
         raise MeasureError(f"the divider fails at {bottom / 1e9:.4g} GHz, the bottom of the search")
     if works(top):
         return top, "at or above the top of the search"

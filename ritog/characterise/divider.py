@@ -335,7 +335,7 @@ def shortest_period(cell, corner, folder):
 
     setting = divide.Setting(corner.vdd, kit.header(corner), cell)
     specified = corner.param(f"rate_{cell.name.removeprefix('ritog_')}")
-    steps = iter(range(2 + divide.SEARCH_STEPS + divide.MORE_STEPS))
+    steps = iter(range(3 + divide.SEARCH_STEPS + divide.MORE_STEPS))
     slowest = max(divide.SLEWS)
     rate, note = divide.search(lambda rate: divide.divides(setting, Path(folder) / f"search{next(steps)}", rate, slowest)[0],
                                specified, bracket=divide.PERIOD_BRACKET)
