@@ -71,7 +71,7 @@ tolerance stops the slow-corner pulse runs with a time step too small.
      - 10 cycles of a 1 GHz clock at 40 ps and 4 fF
      - the cross-check of Section 4
    * - Shortest period
-     - a search of 9 divide runs and one more
+     - a search of up to 15 divide runs and one more
      - the divide bench of Section 5 at 50% edges and 10 fF, from power-up
      - ``min_period``
 
@@ -109,10 +109,12 @@ The figures are defined as the table below gives them. Every entry that
        2 ps and 1 ns, from state 0 and from state 1, and the longer of the two
        is given.
    * - ``min_period``
-     - The reciprocal of the maximum toggle rate of Section 5 at the slowest
-       edge of the divide bench (half the period) with 10 fF on both outputs,
-       from power-up, rounded to six digits. A last divide run at that period
-       must pass, or ``ritog lib`` fails.
+     - The reciprocal of the maximum toggle rate at the slowest edge of the
+       divide bench (half the period) with 10 fF on both outputs, from
+       power-up, rounded to six digits. The search of Section 5 starts from
+       the specification's rate where the cell divides there, and bisects on
+       until its bracket is at most 0.2% wide. A last divide run at that
+       period must pass, or ``ritog lib`` fails.
 
 4 Energy cross-check
 ====================
@@ -145,10 +147,10 @@ bench reads ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST`` and the corner's
 ``divides = 0``.
 
 ``ritog rate`` finds the maximum toggle rate from power-up by bisection in 7
-logarithmic steps between half and three times the specification's rate. It
-assumes that a divider that fails at one rate fails at every higher one, which
-the extracted ``ritog_tff2`` does not quite meet at 50% edges: at the typical
-corner the search gives 3.673 GHz there while a run at 3.7 GHz passes. Beside
+logarithmic steps between half and three times the specification's rate, so
+its figure lies within 1.4% below the rate at which the divider stops. At the
+typical corner and 50% edges the extracted ``ritog_tff2`` divides at 3.700 GHz
+and fails from 3.710 GHz, and the 7-step search gives 3.673 GHz. Beside
 the search it measures the second path, 1/(tCQ + tsu). tCQ runs from the
 active clock edge to the fed-back net D in the loop, the later of D's rise
 and fall, at half the rate with the same clock edges. tsu is the master's
@@ -161,9 +163,9 @@ rates must agree within a factor of 1.5, or ``make rate`` fails.
 6 Results of ritog_tff2
 =======================
 
-The Liberty figures below were made by ``make lib at commit 31cb745 with
-changes`` (through ``make refresh``, the change being the rebuilt LEF) on 8
-cores, where ``ritog lib`` took 144 s for both corners. Delays and slews are
+The Liberty figures below were made by ``make lib at commit a68c0d3 with
+changes`` (through ``make refresh``, the changes being documents) on 8 cores,
+where ``ritog lib`` took 131 s for both corners. Delays and slews are
 given at the smallest grid point (10 ps, 1 fF) and the largest (120 ps,
 10 fF).
 
@@ -192,8 +194,8 @@ given at the smallest grid point (10 ps, 1 fF) and the largest (120 ps,
      - 88.3 ps (94.9 / 161.9 ps)
      - 143.4 ps (146.9 / 196.6 ps)
    * - ``min_period``
-     - 272.2 ps (3.673 GHz)
-     - 450.3 ps (2.221 GHz)
+     - 270.27 ps (3.700 GHz)
+     - 448.17 ps (2.231 GHz)
    * - Leakage, mean of the states (least / most)
      - 1222 pW (1160 / 1280 pW)
      - 7143 pW (6249 / 7703 pW)
@@ -205,8 +207,10 @@ given at the smallest grid point (10 ps, 1 fF) and the largest (120 ps,
      - 110.0 / 110.0 fJ
 
 The divide bench and the rate search on the same extracted netlist gave the
-figures in the table below, from runs on the code of commit 8fed230 (``ritog
-bench``, ``ritog rate``). Each rate is the last passing point of a search.
+figures in the table below, from runs of ``ritog rate`` and of the search in
+``ritog/characterise/divide.py`` with the code committed in 31cb745 on the
+layout of commit 8fed230. Each rate is the last passing point of a 7-step
+search.
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +225,7 @@ bench``, ``ritog rate``). Each rate is the last passing point of a search.
      - 4.109 GHz
      - 2.519 GHz
    * - Power-up, 50%
-     - 3.673 GHz (3.7 GHz passes)
+     - 3.673 GHz (3.700 GHz passes, 3.710 GHz fails)
      - 2.221 GHz
    * - State 0 and state 1, 25%
      - 4.109 GHz

@@ -238,8 +238,10 @@ and its findings and what was done with them are given in the table below.
 ========================
 
 The resizing for the stated load changed the cell's width and added ties to
-it. No reviewer outside the work has read this change yet. The cases below
-were found while it was made, by running the checks and the benches named.
+it. Cases 31 to 33 were found while it was made, by running the checks and the
+benches named. The change then went to one reviewer who had no part in it,
+with the requirements, the plan and the changed documents, and its findings
+are cases 34 to 37.
 
 .. list-table::
    :header-rows: 1
@@ -261,9 +263,29 @@ were found while it was made, by running the checks and the benches named.
      - Fixed. The cell carries an ``ntap1`` and a ``ptap1`` under its rails from edge to edge, as the tap slice does, and its CDL lists them.
      - Checks drc, abutment, lvs and routed.
    * - 33
-     - The rate search assumes that a divider failing at one rate fails at every higher one. At 50% edges and the typical corner the extracted cell fails at 3.67 to 3.7 GHz in the search and passes at 3.7 GHz, so ``min_period`` (272.2 ps) is longer than the specification's period (270.3 ps).
+     - The rate search of 7 steps has a resolution of 1.4%. At 50% edges and the typical corner it returned 3.673 GHz, so ``min_period`` (272.2 ps) was longer than the specification's period (270.3 ps), although the cell divides at 3.70 GHz.
      - moderate
-     - None now. The figure is the search's, and the spec row at 3.7 GHz passes on its own run.
-     - Spec row ``tff2_divides`` at 50%, and ``ritog lib``'s confirming run at ``min_period``.
+     - Fixed. The search for ``min_period`` starts from the specification's rate where the cell divides there and bisects on until its bracket is at most 0.2% wide. It now gives 270.27 ps typical and 448.17 ps slow. The margin at 50% edges is under 0.3%.
+     - Unit tests ``test_bracketed_search_ends_within_its_bracket`` and ``test_shortest_period_from_the_search``, and ``ritog lib``'s confirming run.
+   * - 34
+     - The reviewer's case for 33: ``ritog bench divide_tff2 --slew 0.5`` passes at 3.673 and 3.700 GHz and fails from 3.710 GHz, and OpenSTA reported ``min_period`` violated for a clock of 270.27 ps.
+     - moderate
+     - Fixed with case 33.
+     - As case 33.
+   * - 35
+     - The routed block chained each ``ritog_tff2`` Q straight into the next stage's CLK, 16.8 fF of pin load against a ``max_capacitance`` of 10 fF (OpenSTA, ``report_check_types -max_capacitance``).
+     - moderate
+     - Fixed in the block: a kit ``sg13g2_buf_4`` (3.7 fF input) clocks each later stage. Case 31 stays open for the column.
+     - ``make block`` and check routed.
+   * - 36
+     - The CDL gave the ties a length of 28.80 um, the layout 29.28 um. LVS does not compare ties inside the cell.
+     - minor
+     - Fixed in ``cells/ritog_tff2.cdl`` and the fault patch.
+     - None; the check routed compares bodies in the block.
+   * - 37
+     - The characterisation document named commit 8fed230 for the divide and rate runs, whose tree has no divide bench.
+     - minor
+     - Fixed: the runs are named by the code that made them.
+     - None needed.
 
 The last column of each table is kept up to date as the steps of the build order land.

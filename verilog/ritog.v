@@ -25,7 +25,7 @@ module ritog_tff2 (CLK, Q, QN);
     (negedge CLK => (QN : Q)) = (0.182, 0.177);
     $width (posedge CLK, 0.097);
     $width (negedge CLK, 0.088);
-    $period (negedge CLK, 0.272);
+    $period (negedge CLK, 0.270);
   endspecify
 endmodule
 `endcelldefine
