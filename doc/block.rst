@@ -25,6 +25,9 @@ The instances it holds are given in the table below.
    * - ``stage1`` to ``stage3``
      - ``ritog_tff2``
      - ripple chain of dividers, each clocked by the Q of the one before
+   * - ``stage2_buffer``, ``stage3_buffer``
+     - ``sg13g2_buf_4``
+     - clock stages 2 and 3 from the Q before, whose ``max_capacitance`` (10 fF) is under a divider's CLK pin (14.5 fF)
    * - ``out2``, ``out4``, ``out8``, ``out_ref``
      - ``sg13g2_buf_1``
      - drive the output ports ``q2``, ``q4``, ``q8`` and ``ref_q``
@@ -138,8 +141,8 @@ more than a factor of 1.5. ``make docs`` copies the report into
 5 Results
 =========
 
-The figures below come from ``make block`` at commit dcc22ae, run on a
-machine of 8 cores, where the whole target took about 7 s. The block holds 478
+The figures below come from ``make block`` at commit 93f7d50, run on a
+machine of 8 cores, where the whole target took about 9 s. The block holds 474
 instances, and the table gives them by cell.
 
 .. list-table::
@@ -154,13 +157,13 @@ instances, and the table gives them by cell.
    * - ``ritog_endcap``
      - 30
    * - ``ritog_fill4``, ``ritog_fill2``, ``ritog_fill1``
-     - 367, 26, 20
+     - 364, 25, 18
    * - ``sg13g2_dfrbp_1``, ``sg13g2_buf_4``, ``sg13g2_buf_1``, ``sg13g2_tiehi``
-     - 1, 1, 4, 1
+     - 1, 3, 4, 1
 
 The die is 100.80 um by 94.50 um, of which the core takes 3429 um2, its logic
-cells 435 um2 and its taps and end caps 200 um2 more. The router left no
-violation and 427 um of signal wire. The kit reference's feedback wire is
-11.04 um of Metal3 with four vias, 0.98 fF and 40.9 Ohm from ``Q_N`` to ``D``
+cells 464 um2 and its taps and end caps 200 um2 more. The router left no
+violation and 461 um of signal wire. The kit reference's feedback wire is
+11.04 um of Metal3 with four vias, 0.93 fF and 40.9 Ohm from ``Q_N`` to ``D``
 (``doc/kit_reference_wire.rst``). ``signoff run signoff/ritog.toml`` passed its
 check ``routed`` on this block, with the kit's DRC deck and LVS clean.
