@@ -2,13 +2,13 @@
 // ritog_block.v  Routed test block beside kit cells
 // ==============================================================
 
-module ritog_block (clk, q2, q4, q8, ref_q);
+module ritog_block (clk, q2, q4, q8, fast_q, ref_q);
   input  clk;
-  output q2, q4, q8, ref_q;
+  output q2, q4, q8, fast_q, ref_q;
 
   wire clk_buffered;
   wire stage1_q, stage2_q, stage3_q;
-  wire stage2_clk, stage3_clk;
+  wire stage2_clk, stage3_clk, tspc_q;
   wire tie_high, kit_feedback, kit_q;
 
   sg13g2_buf_4 clock_buffer (.A(clk), .X(clk_buffered));
@@ -24,6 +24,13 @@ module ritog_block (clk, q2, q4, q8, ref_q);
   ritog_tff2 stage2 (.CLK(stage2_clk),   .Q(stage2_q), .QN());
   sg13g2_buf_4 stage3_buffer (.A(stage2_q), .X(stage3_clk));
   ritog_tff2 stage3 (.CLK(stage3_clk),   .Q(stage3_q), .QN());
+
+  // ------------------------------------------------------------
+  // TSPC divider beside the chain, on the same clock
+  // ------------------------------------------------------------
+
+  ritog_tspc2 fast_stage (.CLK(clk_buffered), .Q(tspc_q), .QN());
+  sg13g2_buf_1 out_fast (.A(tspc_q), .X(fast_q));
 
   sg13g2_buf_1 out2 (.A(stage1_q), .X(q2));
   sg13g2_buf_1 out4 (.A(stage2_q), .X(q4));

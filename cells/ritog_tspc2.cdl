@@ -27,6 +27,10 @@ MP4 F B VDD VDD sg13_lv_pmos w=1.80u l=0.13u ng=2
 MN4 F CKI X3 VSS sg13_lv_nmos w=1.20u l=0.13u ng=2
 MN5 X3 B VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2
 
+* well and substrate ties under the rails, as wide as the slice
+XW0 VDD VDD ntap1 w=0.3u l=20.64u
+XS0 VSS VSS ptap1 w=0.3u l=20.64u
+
 * output buffers, off the loop
 MNFN FN F VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=2
 MPFN FN F VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=2

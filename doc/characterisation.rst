@@ -18,8 +18,8 @@ ones (``[[rebuilt]]``), so ``make test`` characterises on every run.
 
 A divider is an ``ff`` group whose next state is the inverted state, clocked on
 the edge given for it in ``ritog/slices/__init__.py`` (the falling edge for
-``ritog_tff2``). It starts in state 0, which the nets under ``start`` in
-``signoff/ritog.toml`` hold at power-up. The same nets set the state of every
+``ritog_tff2`` and the rising edge for ``ritog_tspc2``). It starts in state 0,
+which the nets under ``start`` in ``signoff/ritog.toml`` hold at power-up. The same nets set the state of every
 characterisation run.
 
 2 Grid and runs
@@ -102,6 +102,9 @@ The figures are defined as the table below gives them. Every entry that
      - VDD times the supply current at an operating point in each of the four
        states (clock low or high, state 0 or 1). The nets of each state are
        taken from a transient walk through them and given as ``.nodeset``.
+       A state that the operating point loses, as a dynamic divider's can,
+       is solved again with its floating gate nets held at their walked
+       levels by sources, whose currents are left out.
    * - ``min_pulse_width``
      - The shortest pulse, measured between mid-rail crossings, after which Q
        ends at the new state with a delay no more than 10% above that of a

@@ -344,3 +344,28 @@ def test_run_without_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(kit.RunError):
         kit.run(tmp_path, "* empty deck\n.end\n", minutes=1)
+
+
+# --------------------------------------------------------------
+# Dynamic nets at the operating point
+# --------------------------------------------------------------
+
+SLAVE = """.subckt cut CLK Q QN VDD VSS
+X0 f b VDD VDD sg13_lv_pmos w=0.9u l=0.13u
+X1 f CLK x3 VSS sg13_lv_nmos w=0.6u l=0.13u
+X2 x3 b VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+X3 Q f VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+X4 Q f VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+X5 b CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+X6 b CLK VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+.ends
+"""
+
+
+@pytest.mark.parametrize("clock, held", [(0.0, ["f"]), (VDD, [])])
+def test_floating_gate_nets(tmp_path, clock, held):
+    netlist = tmp_path / "cut.spice"
+    netlist.write_text(SLAVE)
+    cell = divider.Cell("cut", netlist, ("CLK", "Q", "QN", "VDD", "VSS"), ("b", "f", "x3"), ())
+    levels = {"clk": clock, "b": VDD - clock, "f": 0.0, "x3": 0.0, "q": VDD}
+    assert divider.floating(cell, levels, VDD) == held

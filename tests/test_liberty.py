@@ -23,6 +23,15 @@ def text(active="fall", name="ritog_tff2"):
     return liberty.library("ritog_typ_1p20V_25C", CORNER, SLEWS, LOADS, [cell], "a test library")
 
 
+def dividers():
+    """A library that holds every divider, the falling-edge ritog_tff2 and the rising-edge ritog_tspc2."""
+    falling, rising = figures(), figures()
+    rising.clock_energy = {"fall": rising.clock_energy["rise"]}
+    cells = [liberty.divider_cell("ritog_tff2", 48.9888, falling, "fall", 10e-15),
+             liberty.divider_cell("ritog_tspc2", 78.0192, rising, "rise", 10e-15)]
+    return liberty.library("ritog_typ_1p20V_25C", CORNER, SLEWS, LOADS, cells, "a test library")
+
+
 def test_round_trip():
     library = liberty.read(text())
     cell = library.one("cell", "ritog_tff2")
@@ -60,7 +69,7 @@ def test_reader_refuses_broken_text(broken):
 
 
 def test_specify_takes_the_middle_entry():
-    models = verilog.models(text(), "a test library")
+    models = verilog.models(dividers(), "a test library")
     rise, fall = re.search(r"\(negedge CLK => \(Q : QN\)\) = \((\S+), (\S+)\);", models).groups()
     assert (float(rise), float(fall)) == (0.012, 0.212)
     rise, fall = re.search(r"\(negedge CLK => \(QN : Q\)\) = \((\S+), (\S+)\);", models).groups()
@@ -69,6 +78,8 @@ def test_specify_takes_the_middle_entry():
     assert "$width (negedge CLK, 0.100);" in models
     assert "$period (negedge CLK, 0.300);" in models
     assert "module ritog_fill4 ();" in models
+    assert "always @(posedge CLK)" in models
+    assert "$period (posedge CLK, 0.300);" in models
 
 
 def test_verilog_needs_every_divider():

@@ -31,6 +31,31 @@ endmodule
 `endcelldefine
 
 `celldefine
+module ritog_tspc2 (CLK, Q, QN);
+  input  CLK;
+  output Q, QN;
+
+  // power-up state of the sign-off configuration
+  reg state;
+  initial state = 1'b0;
+
+  always @(posedge CLK)
+    state <= ~state;
+
+  buf (Q, state);
+  not (QN, state);
+
+  specify
+    (posedge CLK => (Q : QN)) = (0.209, 0.191);
+    (posedge CLK => (QN : Q)) = (0.243, 0.261);
+    $width (posedge CLK, 0.069);
+    $width (negedge CLK, 0.086);
+    $period (posedge CLK, 0.219);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module ritog_tap ();
 endmodule
 `endcelldefine

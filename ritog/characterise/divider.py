@@ -233,6 +233,35 @@ def table_run(cell, corner, folder, slew_at, load_at):
 # Leakage
 # --------------------------------------------------------------
 
+def devices(cell):
+    """(is NMOS, drain, gate, source) of every transistor of the extracted netlist."""
+    found = []
+    for line in cell.netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "Xx" and words[5].endswith(("nmos", "pmos")):
+            found.append((words[5].endswith("nmos"), *words[1:4]))
+    return found
+
+
+def floating(cell, levels, vdd):
+    """Gate nets that no conducting channel ties to a supply, with each transistor taken as on or off from the
+    level of its gate in levels ({net: volts}, ports in lower case)."""
+    parts = {}
+
+    def root(net):
+        while parts.setdefault(net, net) != net:
+            net = parts[net]
+        return net
+
+    found = devices(cell)
+    for nmos, drain, gate, source in found:
+        if (levels.get(gate.lower(), 0.0) > vdd / 2) == nmos:
+            parts[root(drain.lower())] = root(source.lower())
+    tied = {root("vdd"), root("vss")}
+    gates = {gate.lower() for _, _, gate, _ in found}
+    return sorted(net for net in cell.nets if net in gates and root(net) not in tied)
+
+
 def leakage(cell, corner, folder):
     """{(clock, state): watts}, from an operating point of each state, its nets set from a walk through them."""
     order = [(0, 0), (1, 0), (0, 1), (1, 1)] if cell.active == "fall" else [(0, 0), (1, 1), (0, 1), (1, 0)]
@@ -243,24 +272,51 @@ def leakage(cell, corner, folder):
                 2 * HALF, probes)
     kit.run(Path(folder) / "walk", text)
     waves = Waves.read(Path(folder) / "walk" / "waves.txt", probes, end)
-    lines = [f"* {cell.name} leakage in each state", kit.header(corner).rstrip(), f'.include "{cell.netlist}"', "vvss vss 0 0"]
+    walked = []
     for k, (level, state) in enumerate(order):
         held = HALF * (k + 0.9)
+        levels = {net: waves.at(f"v(xdut.{net})", held) for net in cell.nets}
+        levels |= {"clk": corner.vdd * level, "vdd": corner.vdd, "vss": 0.0, "q": waves.at("v(q)", held),
+                   "qn": waves.at("v(qn)", held)}
+        walked.append(levels)
+
+    # A dynamic cell loses a state at its operating point, since nothing drives the net that stores it. Such
+    # a state is solved again with its floating gate nets held at their walked levels by sources of their
+    # own, whose currents the supply current leaves out.
+    found, lost = operating_points(cell, corner, Path(folder) / "op", order, walked, {})
+    if lost:
+        holds = {k: floating(cell, walked[k], corner.vdd) for k in lost}
+        again, still = operating_points(cell, corner, Path(folder) / "held", order, walked, holds)
+        if still:
+            level, state = order[still[0]]
+            raise MeasureError(f"state {state} with clock {level} is lost at the operating point ({folder})")
+        found |= {order[k]: again[order[k]] for k in lost}
+    return found
+
+
+def operating_points(cell, corner, folder, order, walked, holds):
+    """({(clock, state): watts} of the states held, [indices of the states lost]), from one op of four copies.
+    holds: {index: nets held at their walked levels}."""
+    lines = [f"* {cell.name} leakage in each state", kit.header(corner).rstrip(), f'.include "{cell.netlist}"', "vvss vss 0 0"]
+    for k, (level, state) in enumerate(order):
         copy = " ".join(port.lower() + ("" if port.lower() == "vss" else str(k)) for port in cell.ports)
         lines += [f"xs{k} {copy} {cell.name}", f"vvdd{k} vdd{k} 0 {corner.vdd:g}", f"vclk{k} clk{k} 0 {corner.vdd * level:g}"]
-        lines += [f".nodeset v(xs{k}.{net})={waves.at(f'v(xdut.{net})', held):.6g}" for net in cell.nets]
-        lines += [f".nodeset v(q{k})={waves.at('v(q)', held):.6g} v(qn{k})={waves.at('v(qn)', held):.6g}"]
+        stored = holds.get(k, [])
+        lines += [f"vhold{k}_{net} xs{k}.{net} 0 {walked[k][net]:.6g}" for net in stored]
+        lines += [f".nodeset v(xs{k}.{net})={walked[k][net]:.6g}" for net in cell.nets if net not in stored]
+        lines += [f".nodeset v(q{k})={walked[k]['q']:.6g} v(qn{k})={walked[k]['qn']:.6g}"]
     lines += [".control", "op"]
     lines += [f"print i(vvdd{k}) v(q{k}) v(qn{k})" for k in range(4)]
     lines += ["quit", ".endc", ".end", ""]
-    log = kit.run(Path(folder) / "op", "\n".join(lines))
-    found = {}
+    log = kit.run(folder, "\n".join(lines))
+    found, lost = {}, []
     for k, (level, state) in enumerate(order):
         current, high, low = (read_value(log, name) for name in (f"i(vvdd{k})", f"v(q{k})", f"v(qn{k})"))
         if abs(high - corner.vdd * state) > 0.1 * corner.vdd or abs(low - corner.vdd * (1 - state)) > 0.1 * corner.vdd:
-            raise MeasureError(f"state {state} with clock {level} is lost at the operating point ({folder})")
-        found[level, state] = -current * corner.vdd
-    return found
+            lost.append(k)
+        else:
+            found[level, state] = -current * corner.vdd
+    return found, lost
 
 
 def read_value(log, name):

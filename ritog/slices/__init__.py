@@ -5,6 +5,7 @@
 # name: (generator module, LEF class, generator options)
 LIBRARY = {
     "ritog_tff2":   ("ritog.slices.tff2",   "CORE",         {}),
+    "ritog_tspc2":  ("ritog.slices.tspc2",  "CORE",         {}),
     "ritog_tap":    ("ritog.slices.tap",    "CORE WELLTAP", {}),
     "ritog_endcap": ("ritog.slices.endcap", "ENDCAP PRE",   {}),
     "ritog_fill1":  ("ritog.slices.fill",   "CORE SPACER",  {"sites": 1}),
@@ -15,5 +16,6 @@ LIBRARY = {
 # Dividers, each with the clock edge on which its outputs toggle; these are
 # characterised into Liberty
 DIVIDERS = {
-    "ritog_tff2": "fall",
+    "ritog_tff2":  "fall",
+    "ritog_tspc2": "rise",
 }

@@ -2,6 +2,7 @@
 # tspc2.py  True single-phase clock toggle divider
 # ==============================================================
 
+from ritog.draw import primitives
 from ritog.draw.route import Router
 from ritog.draw.row import Row, cmos_slice
 from ritog.draw.shapes import Label, Shape
@@ -213,7 +214,11 @@ def build(rules, frame):
 
 
 def layout(rules, frame):
-    """(shapes, labels) of the whole slice, with a pin on one strap of each output."""
+    """(shapes, labels) of the whole slice, with a pin on one strap of each output.
+
+    A PMOS at one end of the slice lies more than LU.a allows from a tap
+    beyond the other end, so the slice carries an ntap1 and a ptap1 under
+    its rails, edge to edge as ritog_tff2 does."""
     row, pins = build(rules, frame)
     for net, name in pins.items():
         column = row.column(name)
@@ -221,4 +226,6 @@ def layout(rules, frame):
                     key=lambda shape: shape.box.height())
         column.shapes.append(Shape("Metal1.pin", strap.box, net))
         column.labels.append(Label("Metal1.text", net, 0, (strap.box.bottom + strap.box.top) // 2))
-    return cmos_slice(row, frame)
+    shapes, labels = cmos_slice(row, frame)
+    shapes += primitives.tie(rules, frame, row.width, "ntap1") + primitives.tie(rules, frame, row.width, "ptap1")
+    return shapes, labels
