@@ -134,6 +134,7 @@ def rate_main(argv=None):
     parser.add_argument("--corner", default="typ_1p20V_25C")
     parser.add_argument("--slew", type=float, default=divide.DEFAULT_SLEW, help="input edge as a share of the period")
     parser.add_argument("--folder", default=str(ROOT / "build" / "rate"))
+    parser.add_argument("--search-only", action="store_true", help="find the rate without its second path")
     parser.add_argument("--spef", default=str(ROOT / "build" / "block" / "6_final.spef"),
                         help=f"routed block whose {KIT_NET} wires the kit reference")
     args = parser.parse_args(argv)
@@ -154,9 +155,14 @@ def rate_main(argv=None):
         def works(rate):
             return divide.divides(setting, folder / f"search{next(steps)}", rate, args.slew)[0]
 
+        second_path = args.cell != REFERENCE and not args.search_only
+        if second_path and args.cell not in divide.FEEDBACK:
+            raise divider.CharacteriseError(f"{args.cell} names no fed-back net, so it has no second path; "
+                                            "give --search-only for the rate alone")
+
         # The search runs one step after another, so the second path runs beside it
         jobs = [lambda: divide.search(works, specified)]
-        if args.cell != REFERENCE:
+        if second_path:
             jobs.append(lambda: divide.second_path(setting, folder / "second", specified, args.slew))
         (found, note), *others = pool.each(lambda job: job(), jobs, count=len(jobs))
         print(f"ritog rate: {args.cell} at {corner.name}, edge {args.slew:g} of the period, from power-up")
@@ -165,6 +171,9 @@ def rate_main(argv=None):
         if args.cell == REFERENCE:
             print(f"ritog rate: {KIT_NET} carries {routed.resistance:.4g} ohm and {routed.capacitance:.4g} fF; "
                   f"{time.monotonic() - began:.0f} s")
+            return 0
+        if not second_path:
+            print(f"ritog rate: the second path was not measured; {time.monotonic() - began:.0f} s")
             return 0
         second, delay, setup = others[0]
     except FAILURES as error:
