@@ -32,7 +32,7 @@ XW0 VDD VDD ntap1 w=0.3u l=20.64u
 XS0 VSS VSS ptap1 w=0.3u l=20.64u
 
 * output buffers, off the loop
-MNFN FN F VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=2
+MNFN FN F VSS VSS sg13_lv_nmos w=1.34u l=0.13u ng=2
 MPFN FN F VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=2
 MNFP FP FN VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=2
 MPFP FP FN VDD VDD sg13_lv_pmos w=0.98u l=0.13u ng=2
