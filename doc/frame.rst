@@ -189,3 +189,67 @@ edge to edge, drawn as the tap slice draws them. Signoff's DRC of a fill slice
 places it between two copies of the narrowest row cell with taps only at the
 row's ends, which a tapless cell of this width fails. Its width and area are
 those of ``lef/ritog.lef``.
+
+5 ritog_tspc2
+=============
+
+``ritog_tspc2`` is the true single-phase clock divider by 2, on the rising
+edge of CLK. A clock buffer of two inverters (CLK to CKN to CKI) drives the
+core, so that the core sees nearly the same edge whatever the input edge. The
+master half holds the first two stages. Stage 1 is a clocked PMOS latch (MP1
+on F in series with MP2 on CKI pulls node A up, MN1 on F pulls it down), and
+stage 2 precharges node B while CKI is low and evaluates through MN3 (on CKI,
+next to B) and MN2 (on A). The slave half is stage 3, whose node F is pulled
+up by MP4 on B and down through MN4 (on CKI) and MN5 (on B). F feeds stage 1
+and is the only net of the loop that leaves it: FN is an inverter of F and FP
+an inverter of FN, Q is driven from FN and QN from FP, so that the stated load
+of 10 fF on each output stays off the loop. The ports are those of
+``ritog_tff2``.
+
+The finger plan is given in the table below, as ``SIZES`` in
+``ritog/slices/tspc2.py`` and ``cells/ritog_tspc2.cdl`` hold it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - NMOS fingers
+     - PMOS fingers
+   * - Clock buffer, CLK to CKN
+     - 2 of 0.50 um
+     - 2 of 0.75 um
+   * - Clock buffer, CKN to CKI
+     - 4 of 0.50 um
+     - 4 of 0.75 um
+   * - Stage 1 (MN1; MP1, MP2)
+     - 1 of 0.60 um
+     - 2 of 0.75 um; 3 of 0.835 um
+   * - Stage 2 (MN3, MN2; MP3)
+     - 3 and 3 of 0.50 um
+     - 2 of 0.60 um
+   * - Stage 3 (MN4, MN5; MP4)
+     - 2 and 2 of 0.60 um
+     - 2 of 0.90 um
+   * - FN
+     - 2 of 0.67 um
+     - 2 of 0.60 um
+   * - FP
+     - 2 of 0.325 um
+     - 2 of 0.49 um
+   * - Q and QN
+     - 4 of 0.40 um each
+     - 4 of 0.60 um each
+
+F rises one stage later than it falls, since it waits for B to evaluate. With
+FN's NMOS at 0.40 um a finger, Q was high for 176 ps of its 400 ps period at
+5 GHz and 25% edges, typical corner, and fell below 90% of VDD inside the
+criterion's high window. The wider FN NMOS speeds the path that starts when F
+rises, so Q is now high for 195.7 ps and QN for 202.6 ps. Widening the output
+inverters as well skewed them too far the other way.
+
+The slice is 43 sites wide (20.64 um), so a PMOS at one end lies more than
+LU.a allows from a tap beyond the other end, and it carries an ``ntap1`` and a
+``ptap1`` under its rails as ``ritog_tff2`` does. Its stages are dynamic, so it
+also has a lowest input rate, set by how slowly the clock edge crosses the
+stages' thresholds rather than by leakage. The rates are given in
+``doc/characterisation.rst``, Section 6.

@@ -46,11 +46,11 @@ module ritog_tspc2 (CLK, Q, QN);
   not (QN, state);
 
   specify
-    (posedge CLK => (Q : QN)) = (0.209, 0.191);
-    (posedge CLK => (QN : Q)) = (0.243, 0.261);
-    $width (posedge CLK, 0.069);
+    (posedge CLK => (Q : QN)) = (0.197, 0.197);
+    (posedge CLK => (QN : Q)) = (0.249, 0.245);
+    $width (posedge CLK, 0.071);
     $width (negedge CLK, 0.086);
-    $period (posedge CLK, 0.219);
+    $period (posedge CLK, 0.161);
   endspecify
 endmodule
 `endcelldefine
