@@ -163,8 +163,11 @@ Q still follows within 10% of a long lead's delay, bisected in 8 logarithmic
 steps between 1 ps and 0.9 ns for both senses of D, the later taken. The two
 rates must agree within a factor of 1.5, or ``make rate`` fails.
 
-6 Results of ritog_tff2
-=======================
+6 Results
+=========
+
+6.1 ritog_tff2
+--------------
 
 The Liberty figures below were made by ``make lib at commit a68c0d3 with
 changes`` (through ``make refresh``, the changes being documents) on 8 cores,
@@ -241,6 +244,83 @@ QN is slower than Q by one inverter, since QN is buffered from the slave's
 second latch node. Both outputs are off the loop. The CLK pin carries 14.5 fF,
 more than the stated 10 fF load of an output, so one ``ritog_tff2`` cannot
 clock another within its ``max_capacitance`` (case 31 of the design review).
+
+6.2 ritog_tspc2
+---------------
+
+The Liberty figures below were made by ``make lib at commit 2f13e8c`` (through
+``make refresh``) on 8 cores, where ``ritog lib`` took 307 s for both cells
+and both corners. Delays are given at the smallest and the largest grid
+point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``typ_1p20V_25C``
+     - ``slow_1p08V_125C``
+   * - CLK to Q, rise (smallest / largest)
+     - 178.5 / 238.0 ps
+     - 284.9 / 356.4 ps
+   * - CLK to Q, fall
+     - 177.2 / 239.5 ps
+     - 287.8 / 364.2 ps
+   * - CLK to QN, rise
+     - 231.5 / 289.9 ps
+     - 376.2 / 446.3 ps
+   * - CLK to QN, fall
+     - 227.0 / 286.6 ps
+     - 363.1 / 435.5 ps
+   * - ``min_pulse_width`` high at 10 ps (40 / 120 ps)
+     - 70.9 ps (78.2 / 146.9 ps)
+     - 121.0 ps (124.0 / 170.0 ps)
+   * - ``min_pulse_width`` low at 10 ps (40 / 120 ps)
+     - 86.1 ps (88.3 / 143.4 ps)
+     - 136.6 ps (140.0 / 174.1 ps)
+   * - ``min_period``
+     - 161.38 ps (6.197 GHz)
+     - 263.25 ps (3.799 GHz)
+   * - Leakage with CLK low, state 0 / state 1
+     - 0.92 / 74.5 nW
+     - 4.40 / 5.75 nW
+   * - Leakage with CLK high, state 0 / state 1
+     - 23.3 uW / 0.77 nW
+     - 9.42 uW / 3.82 nW
+   * - CLK capacitance
+     - 4.81 fF
+     - 4.65 fF
+   * - Energy a clock cycle at 40 ps and 4 fF, free-running / from the tables
+     - 97.34 / 97.38 fJ
+     - 78.19 / 78.15 fJ
+
+The divide bench and the 7-step search on the extracted netlist of commit
+83c69be gave the maximum toggle rates in the table below, against the
+specification's 5.0 GHz typical and 3.0 GHz slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start and edge
+     - ``typ_1p20V_25C``
+     - ``slow_1p08V_125C``
+   * - Power-up, 5% and 25%
+     - 6.568 GHz
+     - 4.052 GHz
+   * - Power-up, 50%
+     - 6.124 GHz
+     - 3.779 GHz
+   * - State 0 and state 1, 25%
+     - 6.568 GHz
+     - 4.052 GHz
+
+The leakage of a dynamic divider depends on where the clock stops. With CLK
+high in state 0, nothing drives A and B, which settle near mid-rail at the
+operating point, and the cell then draws 23 uW through devices that are half
+on.
+That state dominates the mean in the Liberty (5.84 uW typical). Two states,
+with CLK low in state 0 and with CLK high in state 1, lose F at the operating
+point, and their leakage is taken with the floating nets held (Section 3);
+signoff compares only the states that the operating point holds.
 
 7 Verilog model
 ===============

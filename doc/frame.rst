@@ -250,6 +250,11 @@ inverters as well skewed them too far the other way.
 The slice is 43 sites wide (20.64 um), so a PMOS at one end lies more than
 LU.a allows from a tap beyond the other end, and it carries an ``ntap1`` and a
 ``ptap1`` under its rails as ``ritog_tff2`` does. Its stages are dynamic, so it
-also has a lowest input rate, set by how slowly the clock edge crosses the
-stages' thresholds rather than by leakage. The rates are given in
-``doc/characterisation.rst``, Section 6.
+also has a lowest input rate. At 25% edges it divides down to 0.965 MHz
+typical and 1.142 MHz slow, from power-up and from each state, and fails at
+0.958 and 1.134 MHz, so the 100 MHz that the row ``tspc2_divides_slowly`` of
+``signoff/ritog.toml`` holds it to leaves a wide margin. With 5% edges at
+0.5 MHz it divides at the slow corner and fails at the typical one, so the
+floor is not set by the edge alone. These figures come from bisections of
+the divide bench on the extracted netlist of commit 83c69be. The rates are
+given in ``doc/characterisation.rst``, Section 6.
