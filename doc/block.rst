@@ -25,12 +25,15 @@ The instances it holds are given in the table below.
    * - ``stage1`` to ``stage3``
      - ``ritog_tff2``
      - ripple chain of dividers, each clocked by the Q of the one before
+   * - ``fast_stage``
+     - ``ritog_tspc2``
+     - the TSPC divider, clocked from ``clock_buffer`` beside the chain
    * - ``stage2_buffer``, ``stage3_buffer``
      - ``sg13g2_buf_4``
      - clock stages 2 and 3 from the Q before, whose ``max_capacitance`` (10 fF) is under a divider's CLK pin (14.5 fF)
-   * - ``out2``, ``out4``, ``out8``, ``out_ref``
+   * - ``out2``, ``out4``, ``out8``, ``out_fast``, ``out_ref``
      - ``sg13g2_buf_1``
-     - drive the output ports ``q2``, ``q4``, ``q8`` and ``ref_q``
+     - drive the output ports ``q2``, ``q4``, ``q8``, ``fast_q`` and ``ref_q``
    * - ``kit_reference``
      - ``sg13g2_dfrbp_1``
      - the kit reference divider, ``Q_N`` wired to ``D`` by the net ``kit_feedback``
