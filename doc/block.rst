@@ -144,8 +144,8 @@ more than a factor of 1.5. ``make docs`` copies the report into
 5 Results
 =========
 
-The figures below come from ``make block`` at commit 93f7d50, run on a
-machine of 8 cores, where the whole target took about 9 s. The block holds 474
+The figures below come from ``make block`` at commit 195a393, run on a
+machine of 8 cores, where the whole target took about 9 s. The block holds 466
 instances, and the table gives them by cell.
 
 .. list-table::
@@ -153,20 +153,20 @@ instances, and the table gives them by cell.
 
    * - Cell
      - Instances
-   * - ``ritog_tff2``
-     - 3
+   * - ``ritog_tff2``, ``ritog_tspc2``
+     - 3, 1
    * - ``ritog_tap``
      - 25
    * - ``ritog_endcap``
      - 30
    * - ``ritog_fill4``, ``ritog_fill2``, ``ritog_fill1``
-     - 364, 25, 18
+     - 351, 27, 19
    * - ``sg13g2_dfrbp_1``, ``sg13g2_buf_4``, ``sg13g2_buf_1``, ``sg13g2_tiehi``
-     - 1, 3, 4, 1
+     - 1, 3, 5, 1
 
 The die is 100.80 um by 94.50 um, of which the core takes 3429 um2, its logic
-cells 464 um2 and its taps and end caps 200 um2 more. The router left no
-violation and 461 um of signal wire. The kit reference's feedback wire is
+cells 550 um2 and its taps and end caps 200 um2 more. The router left no
+violation and 467 um of signal wire. The kit reference's feedback wire is
 11.04 um of Metal3 with four vias, 0.93 fF and 40.9 Ohm from ``Q_N`` to ``D``
 (``doc/kit_reference_wire.rst``). ``signoff run signoff/ritog.toml`` passed its
 check ``routed`` on this block, with the kit's DRC deck and LVS clean.
