@@ -49,3 +49,23 @@ def test_route_takes_metal3_when_metal2_is_full(rules):
         row.wires.append(Wire("Metal2", lane, "X", "g0", "s2", 0, 0))
     (net, pair, choice), = Router(row).route({"Y": ["y1", "g2"]})
     assert choice.layer == "Metal3"
+
+
+def test_second_link_keeps_its_reserved_end(rules):
+    # Both links of Y are chosen before either is drawn, as the search does.
+    # Drawing the first on P2 gives the middle gate a new end there, nearer
+    # the second link's lane P1 than its own pad in BL, which the second link
+    # reserved.
+    row = Row("test", rules, FRAME).widths(600, 900)
+    row.contact("left", "Y", "Y", through=True)
+    row.gate("middle", "Y", "Y", pads=[("np", "BL", 0, False)])
+    row.contact("supply", "VSS", "VDD", supply=True)
+    row.gate("other", "B", "B", pads=[("np", "ML", 0, False)])
+    row.contact("right", "Y", "Y", through=True)
+    router = Router(row)
+    first = router._choice("Y", ["left", "middle"], "Metal2", "P2")
+    second = router._choice("Y", ["middle", "right"], "Metal2", "P1")
+    router._draw("Y", ["left", "middle"], first)
+    router._draw("Y", ["middle", "right"], second)
+    vias = {shape.box.center().y for shape in row.column("middle").shapes if shape.layer == "Via1"}
+    assert vias == {row.plan.lanes["BL"]}

@@ -19,6 +19,7 @@ class Choice:
     lane:  str
     cells: dict      # (layer, lane, column index): net
     cost:  int
+    ends:  dict      # terminal column: the end that the search reserved
 
 
 class Router:
@@ -77,11 +78,12 @@ class Router:
 
     def _choice(self, net, terminals, layer, lane):
         positions = [self.index[name] for name in terminals]
-        cells, cost = {}, 0
+        cells, cost, ends = {}, 0, {}
         for position in range(min(positions), max(positions) + 1):
             cells[(layer, lane, position)] = net
         for name in terminals:
             position, end = self.index[name], self._nearest(name, net, lane)
+            ends[name] = end
             low, high = sorted((self.order.index(end), self.order.index(lane)))
             for step in range(low, high + 1):
                 cells[(layer, self.order[step], position)] = net
@@ -90,7 +92,7 @@ class Router:
                 cells[("Metal3", end, position)] = net
             cost += 10 * (high - low)
         cost += (max(positions) - min(positions)) + (50 if layer == "Metal3" else 0)
-        return Choice(layer, lane, cells, cost)
+        return Choice(layer, lane, cells, cost, ends)
 
     def _free(self, choice, taken):
         return all(taken.get(cell, net) == net for cell, net in choice.cells.items())
@@ -138,8 +140,10 @@ class Router:
         edges = (lanes["BL"], lanes["TL"])
         placed = {}
         for name in terminals:
+            # The end that the search reserved: a link drawn before may have
+            # added a nearer one, whose cells the search did not hold free
             column = row.column(name)
-            end = self._nearest(name, net, choice.lane)
+            end = choice.ends[name]
             dx = column.ends[end][0]
             y_end, y_trunk = lanes[end], lanes[choice.lane]
             upright = column.kind in ("contact", "pin") and y_end not in edges
