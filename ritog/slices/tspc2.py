@@ -205,9 +205,7 @@ def build(rules, frame):
     pins = outputs(row)
     row.wire("Metal2", "TL", "F", "m_g6", "s_c4")
 
-    # One router per link: a router that draws two links of a net through
-    # one column can take the second from an end that the first one added,
-    # which its search did not hold free.
+    # One link at a time, in the order of LINKS
     for net, first, last in LINKS:
         Router(row).route({net: [first, last]})
     return row, pins
