@@ -36,8 +36,8 @@ MNFN FN F VSS VSS sg13_lv_nmos w=1.34u l=0.13u ng=2
 MPFN FN F VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=2
 MNFP FP FN VSS VSS sg13_lv_nmos w=0.65u l=0.13u ng=2
 MPFP FP FN VDD VDD sg13_lv_pmos w=0.98u l=0.13u ng=2
-MNQ Q FN VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=4
-MPQ Q FN VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=4
-MNQN QN FP VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=4
-MPQN QN FP VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=4
+MNQN QN FN VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=4
+MPQN QN FN VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=4
+MNQ Q FP VSS VSS sg13_lv_nmos w=1.60u l=0.13u ng=4
+MPQ Q FP VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=4
 .ENDS

@@ -369,3 +369,26 @@ def test_floating_gate_nets(tmp_path, clock, held):
     cell = divider.Cell("cut", netlist, ("CLK", "Q", "QN", "VDD", "VSS"), ("b", "f", "x3"), ())
     levels = {"clk": clock, "b": VDD - clock, "f": 0.0, "x3": 0.0, "q": VDD}
     assert divider.floating(cell, levels, VDD) == held
+
+
+# --------------------------------------------------------------
+# Power-up state
+# --------------------------------------------------------------
+
+def levels(q, qn):
+    return Waves([0.0, 1e-9], {"v(q)": [q, q], "v(qn)": [qn, qn]})
+
+
+def test_settles_in_state_zero():
+    divider.settled(levels(0.119, 1.081), VDD, 0.5e-9, "a case")
+
+
+@pytest.mark.parametrize("q, qn", [(0.121, 1.2), (0.0, 1.079), (1.2, 0.0)])
+def test_power_up_in_another_state_refused(q, qn):
+    with pytest.raises(MeasureError):
+        divider.settled(levels(q, qn), VDD, 0.5e-9, "a case")
+
+
+def test_power_up_without_output_refused():
+    with pytest.raises(MeasureError):
+        divider.settled(Waves([0.0, 1e-9], {"v(q)": [0.0, 0.0]}), VDD, 0.5e-9, "a case")

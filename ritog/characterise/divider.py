@@ -405,6 +405,31 @@ def shortest_period(cell, corner, folder):
 
 
 # --------------------------------------------------------------
+# Power-up state
+# --------------------------------------------------------------
+
+def power_up(cell, corner, folder):
+    """Checks that the cell settles in state 0, as start, Liberty and Verilog take it, when VDD ramps
+    from 0 V over 10 ns with CLK low and every node at 0 V."""
+    from ritog.characterise import divide
+
+    setting = divide.Setting(corner.vdd, kit.header(corner), cell)
+    period = 10e-9
+    text, first, end = divide.divide_deck(setting, period, 0.25, None, {"q": LOADS[0], "qn": LOADS[0]},
+                                          f"{cell.name} power-up")
+    kit.run(folder, text)
+    waves = Waves.read(Path(folder) / "waves.txt", ("v(clk)", "v(q)", "v(qn)"), end)
+    settled(waves, corner.vdd, first - 0.2 * period, f"{cell.name} at {corner.name}")
+
+
+def settled(waves, vdd, when, what):
+    """Q within 10% of VSS and QN within 10% of VDD at when, or MeasureError."""
+    q, qn = waves.at("v(q)", when), waves.at("v(qn)", when)
+    if not (q <= 0.1 * vdd and qn >= 0.9 * vdd):
+        raise MeasureError(f"{what} powers up with Q at {q:.3f} V and QN at {qn:.3f} V, not in state 0")
+
+
+# --------------------------------------------------------------
 # Energy cross-check
 # --------------------------------------------------------------
 
@@ -444,7 +469,7 @@ def characterise(cell, corner, folder):
     grid = [(s, c) for s in range(len(SLEWS)) for c in range(len(LOADS))]
     widths = [(kind, s, state) for kind in ("high", "low") for s in range(len(SLEWS)) for state in (0, 1)]
     jobs = [("period", None)] + [("table", point) for point in grid] + [("width", item) for item in widths]
-    jobs += [("leakage", None), ("check", None)]
+    jobs += [("leakage", None), ("check", None), ("power-up", None)]
 
     def work(job):
         kind, item = job
@@ -456,6 +481,8 @@ def characterise(cell, corner, folder):
             return leakage(cell, corner, folder / "leakage")
         if kind == "period":
             return shortest_period(cell, corner, folder / "period")
+        if kind == "power-up":
+            return power_up(cell, corner, folder / "power_up")
         return cycle_energy(cell, corner, folder / "check", SLEWS[1], LOADS[1])
 
     results = dict(zip(jobs, pool.each(work, jobs)))

@@ -168,10 +168,12 @@ def slave(row):
 # --------------------------------------------------------------
 
 def outputs(row):
-    """FN and FP from F in two fingers each, then Q from FN and QN from FP in four.
+    """FN and FP from F in two fingers each, then QN from FN and Q from FP in four.
 
-    F comes in on Metal1 in ML from the slave's last strap. FN reaches the
-    gates of FP and Q on Metal2 in ML, FP those of QN on Metal2 in TL."""
+    F rises with VDD at power-up while CLK is low, so Q is the inverse of F
+    and the slice powers up in state 0. F comes in on Metal1 in ML from the
+    slave's last strap. FN reaches the gates of FP and QN on Metal2 in ML, FP
+    those of Q on Metal2 in TL."""
     row.widths(*SIZES["fn"]).contact("fn_c0", "VSS", "VDD", supply=True)
     f_gates, (fn,) = inverter(row, "fn_", SIZES["fn"], "F", "FN", 2)
     row.widths(*SIZES["fp"])
@@ -180,15 +182,15 @@ def outputs(row):
     row.dogleg("fp_c1", "FP", "N1", "P1")
     row.gate("fp_g1", "FN", "FN", pads=[("np", "ML", 0, False)])
     row.widths(*wider(SIZES["fp"], SIZES["output"])).contact("fp_c2", "VSS", "VDD", supply=True)
-    q_gates, q_outs = inverter(row, "q_", SIZES["output"], "FN", "Q", 4, pin=0)
-    qn_gates, qn_outs = inverter(row, "qn_", SIZES["output"], "FP", "QN", 4, first_via=True, pin=-1)
+    qn_gates, qn_outs = inverter(row, "qn_", SIZES["output"], "FN", "QN", 4, pin=0)
+    q_gates, q_outs = inverter(row, "q_", SIZES["output"], "FP", "Q", 4, first_via=True, pin=-1)
 
     row.wire("Metal1", "ML", "F", "s_c4", f_gates[-1])
     row.wire("Metal2", "ML", "FN", fn, "fp_g0")
-    row.wire("Metal1", "ML", "FN", "fp_g0", q_gates[-1])
-    row.dogleg(qn_gates[0], "FP", "ML", "TL")
-    row.wire("Metal2", "TL", "FP", "fp_c1", qn_gates[0])
-    return {"Q": q_outs[0], "QN": qn_outs[-1]}
+    row.wire("Metal1", "ML", "FN", "fp_g0", qn_gates[-1])
+    row.dogleg(q_gates[0], "FP", "ML", "TL")
+    row.wire("Metal2", "TL", "FP", "fp_c1", q_gates[0])
+    return {"QN": qn_outs[0], "Q": q_outs[-1]}
 
 
 # --------------------------------------------------------------
