@@ -70,6 +70,10 @@ tolerance stops the slow-corner pulse runs with a time step too small.
      - 1
      - 10 cycles of a 1 GHz clock at 40 ps and 4 fF
      - the cross-check of Section 4
+   * - Power-up
+     - 1
+     - VDD ramped from 0 V over 10 ns with CLK low and every node at 0 V
+     - a check that the divider settles in state 0
    * - Shortest period
      - a search of up to 15 divide runs and one more
      - the divide bench of Section 5 at 50% edges and 10 fF, from power-up
@@ -248,8 +252,8 @@ clock another within its ``max_capacitance`` (case 31 of the design review).
 6.2 ritog_tspc2
 ---------------
 
-The Liberty figures below were made by ``make lib at commit 2f13e8c`` (through
-``make refresh``) on 8 cores, where ``ritog lib`` took 307 s for both cells
+The Liberty figures below were made by ``make lib at commit a35c2cb`` (through
+``make refresh``) on 8 cores, where ``ritog lib`` took 249 s for both cells
 and both corners. Delays are given at the smallest and the largest grid
 point.
 
@@ -260,38 +264,38 @@ point.
      - ``typ_1p20V_25C``
      - ``slow_1p08V_125C``
    * - CLK to Q, rise (smallest / largest)
-     - 178.5 / 238.0 ps
-     - 284.9 / 356.4 ps
+     - 223.8 / 282.2 ps
+     - 360.5 / 430.6 ps
    * - CLK to Q, fall
-     - 177.2 / 239.5 ps
-     - 287.8 / 364.2 ps
+     - 227.5 / 287.0 ps
+     - 363.9 / 436.3 ps
    * - CLK to QN, rise
-     - 231.5 / 289.9 ps
-     - 376.2 / 446.3 ps
+     - 179.0 / 238.4 ps
+     - 285.7 / 357.2 ps
    * - CLK to QN, fall
-     - 227.0 / 286.6 ps
-     - 363.1 / 435.5 ps
+     - 169.7 / 231.8 ps
+     - 272.5 / 348.6 ps
    * - ``min_pulse_width`` high at 10 ps (40 / 120 ps)
-     - 70.9 ps (78.2 / 146.9 ps)
-     - 121.0 ps (124.0 / 170.0 ps)
+     - 69.2 ps (78.2 / 143.4 ps)
+     - 115.3 ps (121.0 / 170.0 ps)
    * - ``min_pulse_width`` low at 10 ps (40 / 120 ps)
-     - 86.1 ps (88.3 / 143.4 ps)
-     - 136.6 ps (140.0 / 174.1 ps)
+     - 84.1 ps (88.3 / 143.4 ps)
+     - 136.6 ps (136.6 / 174.1 ps)
    * - ``min_period``
      - 161.38 ps (6.197 GHz)
      - 263.25 ps (3.799 GHz)
    * - Leakage with CLK low, state 0 / state 1
-     - 0.92 / 74.5 nW
-     - 4.40 / 5.75 nW
+     - 74.5 / 0.90 nW
+     - 5.75 / 4.23 nW
    * - Leakage with CLK high, state 0 / state 1
-     - 23.3 uW / 0.77 nW
-     - 9.42 uW / 3.82 nW
+     - 0.77 nW / 23.3 uW
+     - 3.82 nW / 9.42 uW
    * - CLK capacitance
      - 4.81 fF
      - 4.65 fF
    * - Energy a clock cycle at 40 ps and 4 fF, free-running / from the tables
-     - 97.34 / 97.38 fJ
-     - 78.19 / 78.15 fJ
+     - 97.35 / 96.36 fJ
+     - 78.19 / 77.28 fJ
 
 The divide bench and the 7-step search on the extracted netlist of commit
 83c69be gave the maximum toggle rates in the table below, against the
@@ -314,13 +318,16 @@ specification's 5.0 GHz typical and 3.0 GHz slow.
      - 4.052 GHz
 
 The leakage of a dynamic divider depends on where the clock stops. With CLK
-high in state 0, nothing drives A and B, which settle near mid-rail at the
-operating point, and the cell then draws 23 uW through devices that are half
-on.
-That state dominates the mean in the Liberty (5.84 uW typical). Two states,
-with CLK low in state 0 and with CLK high in state 1, lose F at the operating
-point, and their leakage is taken with the floating nets held (Section 3);
-signoff compares only the states that the operating point holds.
+high in state 1 (F low), nothing drives A and B, and at the operating point A
+sits at 0.02 V and B at 0.64 V, where the cell draws 23 uW through devices
+that are half on. That state dominates the mean in the Liberty (5.84 uW
+typical). Two states, with CLK low in state 1 and with CLK high in state 0,
+are lost at the operating point, and their leakage is taken with the floating
+nets held (Section 3; with CLK high in state 0 that is B). Signoff compares
+only the states that the operating point holds. Held in every state, the
+floating nets would give a mean of about 6 nW, but a clock stopped high loses
+the state within 10 us to 1 ms, so the figures of a stopped clock hold only
+for that long (case 39 of the design review).
 
 7 Verilog model
 ===============

@@ -288,4 +288,58 @@ are cases 34 to 37.
      - Fixed: the runs are named by the code that made them.
      - None needed.
 
+6 Review of ritog_tspc2
+=======================
+
+The TSPC divider was added in step 5 with a clock buffer inside it, ties under
+its rails and a leakage fallback for states that the operating point loses.
+The change went to one reviewer who had no part in it, with the requirements,
+the plan and the changed documents. Its findings are cases 38 to 43. Case 44
+was found while the slice was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 38
+     - With VDD ramped from 0 V and CLK low the cell settled with Q high, in state 1, at both corners and for ramps of 1 ns to 100 us, while its ``start``, its Liberty and its Verilog model take state 0. MP4 charges F while B is still low.
+     - moderate
+     - Fixed. Q is driven from FP and QN from FN, so Q is the inverse of F, and ``start`` gives F high. ``ritog lib`` now ramps VDD on every divider and fails unless it settles in state 0.
+     - ``ritog lib`` (power-up run), unit tests ``test_settles_in_state_zero`` and ``test_power_up_*``, check logic.
+   * - 39
+     - The Liberty leakage mixes two definitions. States that the operating point holds keep its figure, among them 23.3 uW typical with CLK high and F low, where A and B are undriven. The others are solved with their floating nets held (0.77 to 0.92 nW). With the nets held in every state the mean would be about 6 nW against 5.84 uW. A clock stopped high loses the state within 10 us to 1 ms.
+     - moderate
+     - None now. The states that signoff's own operating point holds must keep that point's figure, or check arcs fails them. The definition and the stopped-clock draw are stated in ``doc/characterisation.rst``, Section 6.2.
+     - Check arcs (leakage of the states held).
+   * - 40
+     - The lowest rate of 0.965 MHz typical and 1.142 MHz slow at 25% edges is set by the 250 ns clock edge (with 2% edges the cell divides there). The charge holds down to below 0.5 MHz typical and fails at 0.2 MHz, so the 100 MHz row only catches a gross loss.
+     - minor
+     - The text of ``doc/frame.rst``, Section 5, gives both floors. The row stays at 100 MHz, as the issue gives it.
+     - Spec row ``tspc2_divides_slowly``.
+   * - 41
+     - The characterisation document put A near mid-rail with CLK high in state 0 (it sits at 0.02 V, B at 0.64 V) and named F as the net held with CLK high in state 1 (B is held).
+     - minor
+     - Fixed in ``doc/characterisation.rst``, Section 6.2.
+     - None needed.
+   * - 42
+     - The TSPC rate has no second path: ``ritog rate ritog_tspc2`` needs ``--search-only``, and the plan asks 1/(tCQ + tsu) of every CMOS divider. F's pull-down goes through MN4 to X3, so opening the loop takes moving the gates of MP1 and MN1, which ``open_loop`` does not do.
+     - minor
+     - Open. The locked pending list takes no new ``plan:`` row, so the gap stands here and in the closing note of the step.
+     - Later step 7: the datasheet's rate searches.
+   * - 43
+     - The pins of Q and QN reach only the Metal1 track crossings at y 0.42 and 0.84 um, and a Via1 at 0.42 um brings Metal1 within 0.095 um of the VSS rail (M1.b, M1.e), so each output has one usable access point.
+     - minor
+     - Open. The output straps are to reach y 1.26 um.
+     - Check routed reaches both pins in the block.
+   * - 44
+     - The lane router drew a link from the nearest end of a terminal at drawing time, which an earlier link of the same net could have added, instead of the end that its search had reserved, so a pad could land on another net's cell.
+     - moderate
+     - Fixed in ``ritog/draw/route.py``: each link keeps the ends its search reserved. The drawn slices are unchanged.
+     - Unit test ``test_second_link_keeps_its_reserved_end``.
+
 The last column of each table is kept up to date as the steps of the build order land.

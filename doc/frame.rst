@@ -202,8 +202,12 @@ stage 2 precharges node B while CKI is low and evaluates through MN3 (on CKI,
 next to B) and MN2 (on A). The slave half is stage 3, whose node F is pulled
 up by MP4 on B and down through MN4 (on CKI) and MN5 (on B). F feeds stage 1
 and is the only net of the loop that leaves it: FN is an inverter of F and FP
-an inverter of FN, Q is driven from FN and QN from FP, so that the stated load
-of 10 fF on each output stays off the loop. The ports are those of
+an inverter of FN, QN is driven from FN and Q from FP, so that the stated load
+of 10 fF on each output stays off the loop. F rises with VDD at power-up while
+CLK is low (MP4 charges it while B is still low), so Q is the inverse of F and
+the slice powers up in state 0, as its ``start`` in ``signoff/ritog.toml``,
+its Liberty and its Verilog model take it. ``ritog lib`` checks the power-up
+state of every divider at both corners. The ports are those of
 ``ritog_tff2``.
 
 The finger plan is given in the table below, as ``SIZES`` in
@@ -236,25 +240,31 @@ The finger plan is given in the table below, as ``SIZES`` in
    * - FP
      - 2 of 0.325 um
      - 2 of 0.49 um
-   * - Q and QN
+   * - QN and Q
      - 4 of 0.40 um each
      - 4 of 0.60 um each
 
 F rises one stage later than it falls, since it waits for B to evaluate. With
-FN's NMOS at 0.40 um a finger, Q was high for 176 ps of its 400 ps period at
-5 GHz and 25% edges, typical corner, and fell below 90% of VDD inside the
-criterion's high window. The wider FN NMOS speeds the path that starts when F
-rises, so Q is now high for 195.7 ps and QN for 202.6 ps. Widening the output
-inverters as well skewed them too far the other way.
+FN's NMOS at 0.40 um a finger, the output driven from FN was high for 176 ps
+of its 400 ps period at 5 GHz and 25% edges, typical corner, and fell below
+90% of VDD inside the criterion's high window. The wider FN NMOS speeds the
+path that starts when F rises, so that output is now high for 195.7 ps and
+the other for 202.6 ps. Widening the output inverters as well skewed them too
+far the other way.
 
 The slice is 43 sites wide (20.64 um), so a PMOS at one end lies more than
 LU.a allows from a tap beyond the other end, and it carries an ``ntap1`` and a
 ``ptap1`` under its rails as ``ritog_tff2`` does. Its stages are dynamic, so it
 also has a lowest input rate. At 25% edges it divides down to 0.965 MHz
 typical and 1.142 MHz slow, from power-up and from each state, and fails at
-0.958 and 1.134 MHz, so the 100 MHz that the row ``tspc2_divides_slowly`` of
-``signoff/ritog.toml`` holds it to leaves a wide margin. With 5% edges at
-0.5 MHz it divides at the slow corner and fails at the typical one, so the
-floor is not set by the edge alone. These figures come from bisections of
-the divide bench on the extracted netlist of commit 83c69be. The rates are
+0.958 and 1.134 MHz. That floor is set by the slow clock edge, about 250 ns
+long there: with 2% edges the cell divides at 0.958 and 1.134 MHz. The charge
+on the dynamic nodes holds for longer, but not without limit: with 5% edges
+it divides at 0.5 MHz typical, and with 25 ns edges it fails at 0.2 MHz at
+both corners. The row ``tspc2_divides_slowly`` of ``signoff/ritog.toml``
+holds the cell to 100 MHz, far above both floors, so it only catches a gross
+loss of the dynamic nodes (case 40 of the design review). The 25% figures
+come from bisections of the divide bench on the extracted netlist of commit
+83c69be, the others from single runs of the bench on that of commit a35c2cb,
+which differs only in which output inverter drives Q. The rates are
 given in ``doc/characterisation.rst``, Section 6.

@@ -46,10 +46,10 @@ module ritog_tspc2 (CLK, Q, QN);
   not (QN, state);
 
   specify
-    (posedge CLK => (Q : QN)) = (0.197, 0.197);
-    (posedge CLK => (QN : Q)) = (0.249, 0.245);
-    $width (posedge CLK, 0.071);
-    $width (negedge CLK, 0.086);
+    (posedge CLK => (Q : QN)) = (0.242, 0.246);
+    (posedge CLK => (QN : Q)) = (0.197, 0.189);
+    $width (posedge CLK, 0.069);
+    $width (negedge CLK, 0.084);
     $period (posedge CLK, 0.161);
   endspecify
 endmodule
