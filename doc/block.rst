@@ -144,7 +144,7 @@ more than a factor of 1.5. ``make docs`` copies the report into
 5 Results
 =========
 
-The figures below come from ``make block`` at commit 195a393, run on a
+The figures below come from ``make block`` at commit e7ca668, run on a
 machine of 8 cores, where the whole target took about 9 s. The block holds 466
 instances, and the table gives them by cell.
 
@@ -166,7 +166,7 @@ instances, and the table gives them by cell.
 
 The die is 100.80 um by 94.50 um, of which the core takes 3429 um2, its logic
 cells 550 um2 and its taps and end caps 200 um2 more. The router left no
-violation and 467 um of signal wire. The kit reference's feedback wire is
+violation and 461 um of signal wire. The kit reference's feedback wire is
 11.04 um of Metal3 with four vias, 0.93 fF and 40.9 Ohm from ``Q_N`` to ``D``
 (``doc/kit_reference_wire.rst``). ``signoff run signoff/ritog.toml`` passed its
 check ``routed`` on this block, with the kit's DRC deck and LVS clean.
