@@ -19,9 +19,10 @@ never does, so that a patched table reaches the layout. `make lib` extracts
 each divider with `signoff extract` and characterises it at both core corners
 (`doc/characterisation.rst`). `make rate` runs the rate search of
 `ritog_tff2` at the typical corner and fails when its second path, 1/(tCQ +
-tsu), lies more than 1.5 times away. `ritog bench divide_tff2` is the divide
-bench that `signoff` runs for the specification's rows, and it runs alone as
-well (`--rate`, `--slew`, `--from-state`). `make refresh` copies the rebuilt LEF and Liberty
+tsu), lies more than 1.5 times away. `ritog bench divide_tff2` and `ritog bench
+divide_tspc2` are the divide benches that `signoff` runs for the
+specification's rows, and they run alone as well (`--rate`, `--slew`,
+`--from-state`). `make refresh` copies the rebuilt LEF and Liberty
 over the committed ones and writes `verilog/ritog.v` from the committed typical
 Liberty. `make block` places and routes the test block of `doc/block.rst` and
 writes the report of the kit reference's feedback wire, and `make docs` copies
