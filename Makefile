@@ -106,7 +106,7 @@ unit:
 
 # The Liberty is characterised once a run: test has made it already
 signoff: views
-	@test -f build/lib/ritog_typ_1p20V_25C.lib -a -f build/lib/ritog_slow_1p08V_125C.lib || $(MAKE) --no-print-directory lib
+	@(for lib in $(wildcard lib/ritog_*.lib); do test -f build/$$lib || exit 1; done) || $(MAKE) --no-print-directory lib
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

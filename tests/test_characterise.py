@@ -145,9 +145,9 @@ def test_read_value():
 # Picks and bounds
 # --------------------------------------------------------------
 
-def test_worse_pulse_in_both_orders():
-    assert divider.worse(80e-12, 95e-12) == 95e-12
-    assert divider.worse(95e-12, 80e-12) == 95e-12
+def test_longer_in_both_orders():
+    assert divider.longer(80e-12, 95e-12) == 95e-12
+    assert divider.longer(95e-12, 80e-12) == 95e-12
 
 
 @pytest.mark.parametrize("simulated, predicted", [(1.0, 1.149), (1.149, 1.0)])

@@ -212,11 +212,6 @@ def test_agreement_past_its_factor(first, second):
     assert not divide.agree(first, second)
 
 
-def test_later_in_both_orders():
-    assert divide.later(20e-12, 30e-12) == 30e-12
-    assert divide.later(30e-12, 20e-12) == 30e-12
-
-
 def test_open_loop_moves_the_feedback_inverter():
     text = divide.open_loop((CASES / "ritog_tff2.spice").read_text(), "ritog_tff2", "d")
     assert "X6 d_open s2 VSS VSS" in text

@@ -4,9 +4,6 @@
 
 import dataclasses
 import math
-import os
-import re
-import sys
 from pathlib import Path
 
 from ritog.characterise import divider, kit, pool
@@ -89,7 +86,7 @@ def clock_edges(period, share, first):
     return [(first + k * period / 2, length) for k in range(2 * LENGTH)]
 
 
-def divide_deck(setting, period, share, state, loads, title):
+def divide_deck(setting, period, share, state, loads, title, probes=("v(clk)", "v(q)", "v(qn)")):
     """state: None for power-up (supply ramp, every node at 0 V), else 0 or 1 from the start nets."""
     cell, vdd = setting.cell, setting.vdd
     first = LEAD * period + share * period / 2
@@ -108,7 +105,7 @@ def divide_deck(setting, period, share, state, loads, title):
     lines += [f"c{pin} {pin} 0 {load:.6g}" for pin, load in loads.items()]
     step = period / STEPS
     lines += [divider.OPTIONS, ".control", f"tran {step:.6g} {end:.12g} 0 {step:.6g}{' uic' if state is None else ''}",
-              "wrdata waves.txt v(clk) v(q) v(qn)", "quit", ".endc", ".end", ""]
+              f"wrdata waves.txt {' '.join(probes)}", "quit", ".endc", ".end", ""]
     return "\n".join(lines), first, end
 
 
@@ -162,11 +159,6 @@ def agree(first, second, factor=AGREEMENT):
     return max(first, second) / min(first, second) <= factor
 
 
-def later(first, second):
-    """The longer of two times: the loop must wait for both senses."""
-    return first if first >= second else second
-
-
 # --------------------------------------------------------------
 # Second path: 1 / (clock to fed-back data + master setup)
 # --------------------------------------------------------------
@@ -178,8 +170,7 @@ def feedback_delay(setting, folder, rate, length):
     net = FEEDBACK[cell.name]
     probe = f"v(xdut.{net})"
     text, first, end = divide_deck(setting, period, length / period, 0, {"q": STATED_LOAD, "qn": STATED_LOAD},
-                                   f"{cell.name} clock to {net} at {rate / 1e9:.4g} GHz")
-    text = text.replace("wrdata waves.txt v(clk) v(q) v(qn)", f"wrdata waves.txt v(clk) v(q) v(qn) {probe}")
+                                   f"{cell.name} clock to {net} at {rate / 1e9:.4g} GHz", ("v(clk)", "v(q)", "v(qn)", probe))
     kit.run(folder, text)
     waves = Waves.read(Path(folder) / "waves.txt", ("v(clk)", "v(q)", "v(qn)", probe), end)
     delays, edges = {True: [], False: []}, []
@@ -192,7 +183,7 @@ def feedback_delay(setting, folder, rate, length):
                 edges.append(slew(waves, probe, setting.vdd, edge, rising, end=edge + period) / 0.6)
     if not delays[True] or not delays[False]:
         raise MeasureError(f"{net} does not follow the clock in {folder}")
-    return later(max(delays[True]), max(delays[False])), max(edges)
+    return divider.longer(max(delays[True]), max(delays[False])), max(edges)
 
 
 def open_loop(netlist_text, name, net):
@@ -251,18 +242,9 @@ def setup_run(setting, folder, length, data_length, state, lead):
 def setup_time(setting, folder, length, data_length, state):
     """The least lead, between SETUP_SHORTEST and SETUP_LONGEST, at which the clock-to-Q delay stays within
     divider.PUSH_OUT of a long lead's."""
-    works, far = setup_run(setting, Path(folder) / "long", length, data_length, state, SETUP_LONGEST)
-    if not works:
-        raise MeasureError(f"the master does not take data set up {SETUP_LONGEST:.3g} s ahead ({folder})")
-    low, high = SETUP_SHORTEST, SETUP_LONGEST
-    for step in range(SETUP_STEPS):
-        middle = math.sqrt(low * high)
-        works, late = setup_run(setting, Path(folder) / f"step{step}", length, data_length, state, middle)
-        if works and late <= far * (1 + divider.PUSH_OUT):
-            high = middle
-        else:
-            low = middle
-    return high
+    return divider.least(lambda lead, where: setup_run(setting, where, length, data_length, state, lead), folder,
+                         SETUP_SHORTEST, SETUP_LONGEST, SETUP_STEPS,
+                         lambda: f"the master does not take data set up {SETUP_LONGEST:.3g} s ahead ({folder})")
 
 
 def second_path(setting, folder, rate, share):
@@ -271,7 +253,7 @@ def second_path(setting, folder, rate, share):
     folder, length = Path(folder), share / rate
     delay, data_length = feedback_delay(setting, folder / "loop", rate / 2, length)
     setups = pool.each(lambda state: setup_time(setting, folder / f"setup_{state}", length, data_length, state), (0, 1))
-    setup = later(*setups)
+    setup = divider.longer(*setups)
     return 1 / (delay + setup), delay, setup
 
 

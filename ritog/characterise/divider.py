@@ -361,13 +361,20 @@ def pulse_run(cell, corner, folder, kind, slew_value, state, width):
 
 def shortest_pulse(cell, corner, folder, kind, slew_value, state):
     """The shortest pulse, between SHORTEST and LONGEST, that toggles the outputs within PUSH_OUT of a long one's delay."""
-    works, far = pulse_run(cell, corner, Path(folder) / "long", kind, slew_value, state, LONGEST)
+    return least(lambda width, where: pulse_run(cell, corner, where, kind, slew_value, state, width), folder,
+                 SHORTEST, LONGEST, WIDTH_STEPS, lambda: f"a {kind} pulse of {LONGEST:.3g} s does not toggle {cell.name} ({folder})")
+
+
+def least(run, folder, shortest, longest, steps, refused):
+    """The least time, by bisection on a log scale between shortest and longest, at which run(time, folder) gives
+    (True, a delay within PUSH_OUT of the delay at longest). refused() words the error where longest fails."""
+    works, far = run(longest, Path(folder) / "long")
     if not works:
-        raise MeasureError(f"a {kind} pulse of {LONGEST:.3g} s does not toggle {cell.name} ({folder})")
-    low, high = SHORTEST, LONGEST
-    for step in range(WIDTH_STEPS):
+        raise MeasureError(refused())
+    low, high = shortest, longest
+    for step in range(steps):
         middle = math.sqrt(low * high)
-        works, late = pulse_run(cell, corner, Path(folder) / f"step{step}", kind, slew_value, state, middle)
+        works, late = run(middle, Path(folder) / f"step{step}")
         if works and late <= far * (1 + PUSH_OUT):
             high = middle
         else:
@@ -375,8 +382,8 @@ def shortest_pulse(cell, corner, folder, kind, slew_value, state):
     return high
 
 
-def worse(first, second):
-    """The longer of two least pulse widths: each must serve."""
+def longer(first, second):
+    """The longer of two least times, a pulse width or a delay: both must be served."""
     return first if first >= second else second
 
 
@@ -498,7 +505,7 @@ def characterise(cell, corner, folder):
     figures.capacitance = {"rise": mean(middle[True]) / corner.vdd, "fall": mean(middle[False]) / corner.vdd}
     figures.leakage = results["leakage", None]
     for kind in ("high", "low"):
-        figures.width[kind] = [worse(results["width", (kind, s, 0)], results["width", (kind, s, 1)]) for s in range(len(SLEWS))]
+        figures.width[kind] = [longer(results["width", (kind, s, 0)], results["width", (kind, s, 1)]) for s in range(len(SLEWS))]
     figures.period = results["period", None]
     simulated = results["check", None]
     figures.check = (simulated, predicted_cycle(figures, corner.vdd, 1, 1))

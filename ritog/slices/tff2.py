@@ -9,16 +9,16 @@ from ritog.draw.shapes import Label, Shape
 
 NAME = "ritog_tff2"
 
-# Finger widths in nm and finger counts: (NMOS, PMOS, NMOS fingers, PMOS fingers)
+# Finger widths in nm and finger count: (NMOS, PMOS, fingers)
 SIZES = {
-    "clock1":      (600, 900, 5, 5),
-    "clock2":      (600, 900, 4, 4),
-    "master_pass": (500, 750, 3, 3),
-    "slave_pass":  (375, 900, 4, 4),
-    "keep":        (300, 450, 1, 1),
-    "forward":     (600, 900, 3, 3),
-    "feedback":    (500, 750, 2, 2),
-    "output":      (500, 750, 3, 3),
+    "clock1":      (600, 900, 5),
+    "clock2":      (600, 900, 4),
+    "master_pass": (500, 750, 3),
+    "slave_pass":  (375, 900, 4),
+    "keep":        (300, 450, 1),
+    "forward":     (600, 900, 3),
+    "feedback":    (500, 750, 2),
+    "output":      (500, 750, 3),
 }
 
 # Clock buffer: the first stage drives CKNB from its first finger and CKNT
@@ -29,13 +29,6 @@ SIZES = {
 # keeper, so that S1 falls as fast as it rises at a 50% input edge.
 CLOCK1_OUTPUTS = ("CKNB", "CKNT", "CKNT")
 CLOCK2_OUTPUTS = ("CKPB", "CKPT")
-
-
-def fingers(size):
-    n_fingers, p_fingers = size[2], size[3]
-    if n_fingers != p_fingers:
-        raise ValueError("an inverter or a transmission gate here has as many NMOS as PMOS fingers")
-    return n_fingers
 
 
 # --------------------------------------------------------------
@@ -50,7 +43,7 @@ def inverter(row, prefix, size, gate, out, gate_lane, out_lane, first="supply", 
     Returns (gate columns, output columns)."""
     over = row.rules.gate_to_cont
     row.widths(size[0], size[1])
-    count = fingers(size)
+    count = size[2]
     kinds = ["supply", "out"] if first == "supply" else ["out", "supply"]
     joined = sum(kinds[index % 2] == "out" for index in range(count + 1)) > 1
     gates, outs = [], []
@@ -84,7 +77,7 @@ def transmission(row, prefix, size, data, inner, n_clock, p_clock):
     PMOS piece in TL, and each row of pads is joined by Metal2. data straps
     carry a via in N1 and inner straps one in P1."""
     row.widths(size[0], size[1])
-    count = fingers(size)
+    count = size[2]
     gates, nets = [], []
     for index in range(count + 1):
         net = inner if (count - index) % 2 == 0 else data
