@@ -337,13 +337,13 @@ def test_models_of_the_slow_corner():
 
 def test_run_fails_on_a_broken_deck(tmp_path):
     with pytest.raises(kit.RunError):
-        kit.run(tmp_path, "* broken deck\nr1 a 0\n.control\ntran 1n 2n\nquit\n.endc\n.end\n", minutes=1)
+        kit.run(tmp_path, "* broken deck\nr1 a 0\n.control\ntran 1n 2n\nquit\n.endc\n.end\n")
 
 
 def test_run_without_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(kit.RunError):
-        kit.run(tmp_path, "* empty deck\n.end\n", minutes=1)
+        kit.run(tmp_path, "* empty deck\n.end\n")
 
 
 # --------------------------------------------------------------

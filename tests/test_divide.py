@@ -123,7 +123,7 @@ def test_slow_edges_miss_the_windows():
 
 
 def test_missing_run_output_is_an_error(monkeypatch, tmp_path):
-    monkeypatch.setattr(kit, "run", lambda folder, text, minutes=10: "")
+    monkeypatch.setattr(kit, "run", lambda folder, text: "")
     cell = divider.read_cell("ritog_tff2", config=CASES / "start.toml", netlist=CASES / "ritog_tff2.spice")
     setting = divide.Setting(VDD, "* no models", cell)
     with pytest.raises(MeasureError):
@@ -131,7 +131,7 @@ def test_missing_run_output_is_an_error(monkeypatch, tmp_path):
 
 
 def test_garbled_run_output_is_an_error(monkeypatch, tmp_path):
-    def run(folder, text, minutes=10):
+    def run(folder, text):
         (Path(folder) / "waves.txt").write_text("0 0 0 0 0 0\n1e-9 garbled 1e-9 0 1e-9 0\n")
         return ""
 

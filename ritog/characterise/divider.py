@@ -68,6 +68,7 @@ class Figures:
     width: dict = dataclasses.field(default_factory=dict)        # "high" or "low": [slew]
     period: float = math.nan                                     # shortest clock period that divides
     check: tuple = ()                                            # (simulated, from the tables) J a cycle
+    cpu: dict = dataclasses.field(default_factory=dict)          # kind of run: ngspice CPU seconds
 
 
 # --------------------------------------------------------------
@@ -479,6 +480,11 @@ def characterise(cell, corner, folder):
     jobs += [("leakage", None), ("check", None), ("power-up", None)]
 
     def work(job):
+        before = kit.cpu_seconds()
+        result = measure(job)
+        return result, kit.cpu_seconds() - before
+
+    def measure(job):
         kind, item = job
         if kind == "table":
             return table_run(cell, corner, folder / f"table_{item[0]}_{item[1]}", *item)
@@ -492,8 +498,11 @@ def characterise(cell, corner, folder):
             return power_up(cell, corner, folder / "power_up")
         return cycle_energy(cell, corner, folder / "check", SLEWS[1], LOADS[1])
 
-    results = dict(zip(jobs, pool.each(work, jobs)))
+    done = pool.each(work, jobs)
+    results = {job: result for job, (result, _) in zip(jobs, done)}
     figures = Figures()
+    for (kind, _), (_, seconds) in zip(jobs, done):
+        figures.cpu[kind] = figures.cpu.get(kind, 0.0) + seconds
     quiet = "rise" if cell.active == "fall" else "fall"
     for pin in ("Q", "QN"):
         for edge in ("rise", "fall"):

@@ -6,6 +6,7 @@ import dataclasses
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -109,23 +110,34 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    r"^Undefined parameter|^Too (few|many) parameters for subcircuit", re.M)
 
 
-def run(folder, deck, minutes=10):
-    """Runs deck (its text, title line first) in folder; returns the log."""
+def run(folder, deck):
+    """Runs deck (its text, title line first) in folder; returns the log. The run's CPU time is added to
+    the calling thread's count. No wall-clock limit is set: a deck is bounded by its own steps and cycles."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     replace(spiceinit(), folder / ".spiceinit")
     replace(deck, folder / "run.sp")
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    log_path = folder / "run.log"
     try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=minutes * 60)
+        with open(log_path, "w") as log_file:
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                       stdin=subprocess.DEVNULL, stdout=log_file, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError:
         raise RunError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise RunError(f"ngspice ran past {minutes} minutes in {folder}") from None
-    log = done.stdout + done.stderr
-    replace(log, folder / "run.log")
-    if done.returncode or (found := ERROR.search(log)):
-        why = found[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"
+    _count.seconds = cpu_seconds() + usage.ru_utime + usage.ru_stime
+    log = log_path.read_text(errors="replace")
+    if process.returncode or (found := ERROR.search(log)):
+        why = found[0].strip() if process.returncode == 0 else f"exit code {process.returncode}"
         raise RunError(f"ngspice failed in {folder}: {why}")
     return log
+
+
+# CPU seconds of the runs that each thread has made
+_count = threading.local()
+
+
+def cpu_seconds():
+    return getattr(_count, "seconds", 0.0)
