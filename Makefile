@@ -19,7 +19,7 @@ RUN        = make block at $(COMMIT)
 step = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; \
        echo "step $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all gds lef extract lib rate verilog views rules block docs refresh unit signoff pending test clean
+.PHONY: all gds lef extract lib liberty rate verilog views rules block docs refresh unit signoff pending test clean
 
 all: views lib block
 
@@ -44,14 +44,39 @@ views: lef verilog
 # Characterisation
 # --------------------------------------------------------------
 
-# The very netlist that signoff simulates
+# The very netlist that signoff simulates. A netlist that comes out the same
+# keeps its time, so that the Liberty below is not characterised again.
 extract: gds
 	@cells=$$($(PYTHON) -m ritog lib --cells) || exit 1; \
-	 for cell in $$cells; do $(SIGNOFF) extract signoff/ritog.toml $$cell || exit 1; done
+	 for cell in $$cells; do \
+	     netlist=build/extracted/$$cell.spice; \
+	     if [ -f $$netlist ]; then cp -p $$netlist $$netlist.previous; fi; \
+	     $(SIGNOFF) extract signoff/ritog.toml $$cell || exit 1; \
+	     if cmp -s $$netlist $$netlist.previous; then touch -r $$netlist.previous $$netlist; fi; \
+	     rm -f $$netlist.previous; \
+	 done
+
+# The Liberty is older than what it is made from when a netlist, the LEF's
+# areas, the characteriser or the sign-off configuration has changed since.
+# A second make reads the times after extraction.
+CHARACTERISED := $(shell $(PYTHON) -m ritog lib --cells 2>/dev/null)
+NETLISTS      := $(foreach cell,$(CHARACTERISED),build/extracted/$(cell).spice)
+CHARACTERISER := $(wildcard ritog/characterise/*.py) ritog/views/liberty.py ritog/slices/__init__.py \
+                 signoff/ritog.toml signoff/ritog.limits.toml
+BUILT_LIBS    := $(patsubst lib/%,build/lib/%,$(wildcard lib/ritog_*.lib))
+BUILT_LEF     := build/lef/ritog.lef
 
 lib: lef extract
+	@$(MAKE) --no-print-directory liberty
+
+liberty: $(BUILT_LIBS)
+	@test -n "$(BUILT_LIBS)" || { echo "lib/ holds no ritog_*.lib to characterise again"; exit 1; }
+
+$(BUILT_LIBS) &: $(NETLISTS) $(CHARACTERISER) $(BUILT_LEF)
+	@test -n "$(CHARACTERISED)" || { echo "ritog lib --cells names no cell"; exit 1; }
 	rm -rf build/char
 	$(PYTHON) -m ritog lib --run "make lib at $(COMMIT)"
+	touch $(BUILT_LIBS)
 
 # Maximum toggle rate at the typical corner and 25% edges, which fails when
 # its second path, 1/(tCQ + tsu), lies more than 1.5 times away
@@ -104,9 +129,8 @@ docs: block
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The Liberty is characterised once a run: test has made it already
-signoff: views
-	@(for lib in $(wildcard lib/ritog_*.lib); do test -f build/$$lib || exit 1; done) || $(MAKE) --no-print-directory lib
+# The Liberty is characterised again only where it is older than its sources
+signoff: views lib
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

@@ -185,47 +185,77 @@ def test_predicted_cycle_by_hand():
 
 
 # --------------------------------------------------------------
-# Pulse-width bisection
+# Pulse-width search
 # --------------------------------------------------------------
 
+def grid_step():
+    return (divider.LONGEST / divider.SHORTEST) ** (0.5 ** divider.WIDTH_STEPS)
+
+
+def pulses(knees, far=150e-12, runs=None):
+    """A pulse_run whose output is 10 % late exactly at the knee of its state, and later below it."""
+    def pulse_run(cell, corner, folder, kind, slew_value, state, width, starts):
+        if runs is not None:
+            runs.append((state, width))
+        return True, far * (1 + divider.PUSH_OUT * (knees[state] / width) ** 4)
+    return pulse_run
+
+
 def test_shortest_pulse_stops_at_the_push_out(monkeypatch, tmp_path):
-    knee, far = 60e-12, 150e-12
+    monkeypatch.setattr(divider, "pulse_run", pulses({0: 60e-12, 1: 60e-12}))
+    found = divider.shortest_pulse(None, None, tmp_path, "high", 10e-12, {})
+    assert 60e-12 <= found <= 60e-12 * grid_step() * 1.0001
 
-    def pulse_run(cell, corner, folder, kind, slew_value, state, width):
-        # 10 % late exactly at the knee, later below it
-        return True, far * (1 + divider.PUSH_OUT * (knee / width) ** 4)
 
-    monkeypatch.setattr(divider, "pulse_run", pulse_run)
-    found = divider.shortest_pulse(None, None, tmp_path, "high", 10e-12, 0)
-    step = (divider.LONGEST / divider.SHORTEST) ** (0.5 ** divider.WIDTH_STEPS)
-    assert knee <= found <= knee * step * 1.0001
+@pytest.mark.parametrize("knees", [{0: 60e-12, 1: 75e-12}, {0: 75e-12, 1: 60e-12}])
+def test_shortest_pulse_serves_the_later_state(monkeypatch, tmp_path, knees):
+    monkeypatch.setattr(divider, "pulse_run", pulses(knees))
+    found = divider.shortest_pulse(None, None, tmp_path, "low", 40e-12, {})
+    assert 75e-12 <= found <= 75e-12 * grid_step() * 1.0001
 
 
 def test_shortest_pulse_stops_where_the_toggle_is_lost(monkeypatch, tmp_path):
-    def pulse_run(cell, corner, folder, kind, slew_value, state, width):
+    def pulse_run(cell, corner, folder, kind, slew_value, state, width, starts):
         return (True, 150e-12) if width >= 90e-12 else (False, math.inf)
 
     monkeypatch.setattr(divider, "pulse_run", pulse_run)
-    found = divider.shortest_pulse(None, None, tmp_path, "low", 10e-12, 1)
+    found = divider.shortest_pulse(None, None, tmp_path, "low", 10e-12, {})
     assert 90e-12 <= found <= 90e-12 * 1.03
+
+
+@pytest.mark.parametrize("guess", [None, 20e-12, 61e-12, 500e-12])
+def test_shortest_pulse_does_not_depend_on_its_start(monkeypatch, tmp_path, guess):
+    monkeypatch.setattr(divider, "pulse_run", pulses({0: 60e-12, 1: 70e-12}))
+    unguided = divider.shortest_pulse(None, None, tmp_path / "plain", "high", 10e-12, {})
+    assert divider.shortest_pulse(None, None, tmp_path / "guided", "high", 10e-12, {}, guess) == unguided
+
+
+def test_shortest_pulse_from_its_own_figure_takes_few_runs(monkeypatch, tmp_path):
+    monkeypatch.setattr(divider, "pulse_run", pulses({0: 60e-12, 1: 70e-12}))
+    found = divider.shortest_pulse(None, None, tmp_path / "first", "high", 10e-12, {})
+    runs = []
+    monkeypatch.setattr(divider, "pulse_run", pulses({0: 60e-12, 1: 70e-12}, runs=runs))
+    assert divider.shortest_pulse(None, None, tmp_path / "again", "high", 10e-12, {}, found) == found
+    # two long pulses, both states at the figure, and the one step below it
+    assert len(runs) <= 6
 
 
 def test_shortest_pulse_refuses_a_cell_that_never_toggles(monkeypatch, tmp_path):
     monkeypatch.setattr(divider, "pulse_run", lambda *arguments: (False, math.inf))
     cell = divider.Cell("ritog_tff2", tmp_path / "ritog_tff2.spice", (), (), ())
     with pytest.raises(MeasureError):
-        divider.shortest_pulse(cell, None, tmp_path, "high", 10e-12, 0)
+        divider.shortest_pulse(cell, None, tmp_path, "high", 10e-12, {})
 
 
 # --------------------------------------------------------------
 # Shortest period
 # --------------------------------------------------------------
 
-def fake_divides(limit, confirmed=True):
+def fake_divides(limit, runs=None):
     def divides(setting, folder, rate, share=0.25, state=None, load=10e-15):
         assert share == 0.5 and state is None
-        if Path(folder).name == "confirm":
-            return confirmed, "" if confirmed else "output period 1 lasts too long"
+        if runs is not None:
+            runs.append(rate)
         return rate <= limit, ""
     return divides
 
@@ -234,14 +264,38 @@ def test_shortest_period_from_the_search(monkeypatch, tmp_path):
     from ritog.characterise import divide
     monkeypatch.setattr(divide, "divides", fake_divides(3.3e9))
     found = divider.shortest_period(CELL, kit.corner("typ_1p20V_25C"), tmp_path)
-    assert 1 / 3.3e9 <= found <= (1 + divide.PERIOD_BRACKET) / 3.3e9
+    assert 1 / 3.3e9 <= found <= (1 + divider.RATE_STEP) / 3.3e9
 
 
-def test_shortest_period_needs_its_confirming_run(monkeypatch, tmp_path):
+@pytest.mark.parametrize("limit", [2.9e9, 3.7e9, 4.41e9])
+@pytest.mark.parametrize("guess", [None, 1 / 3.7e9, 1 / 4.4e9, 1 / 1e9])
+def test_shortest_period_does_not_depend_on_its_start(monkeypatch, tmp_path, limit, guess):
     from ritog.characterise import divide
-    monkeypatch.setattr(divide, "divides", fake_divides(3.3e9, confirmed=False))
-    with pytest.raises(MeasureError):
-        divider.shortest_period(CELL, kit.corner("typ_1p20V_25C"), tmp_path)
+    monkeypatch.setattr(divide, "divides", fake_divides(limit))
+    corner = kit.corner("typ_1p20V_25C")
+    unguided = divider.shortest_period(CELL, corner, tmp_path / "plain")
+    assert divider.shortest_period(CELL, corner, tmp_path / "guided", guess) == unguided
+    assert 1 / limit <= unguided <= (1 + divider.RATE_STEP) * 1.00001 / limit
+
+
+def test_shortest_period_is_a_period_that_was_run(monkeypatch, tmp_path):
+    from ritog.characterise import divide
+    runs = []
+    monkeypatch.setattr(divide, "divides", fake_divides(4.1e9, runs))
+    found = divider.shortest_period(CELL, kit.corner("typ_1p20V_25C"), tmp_path)
+    assert 1 / found in runs
+    assert float(f"{found * 1e9:.6g}") * 1e-9 == found
+
+
+def test_shortest_period_from_its_own_figure_takes_two_runs(monkeypatch, tmp_path):
+    from ritog.characterise import divide
+    corner = kit.corner("typ_1p20V_25C")
+    monkeypatch.setattr(divide, "divides", fake_divides(4.1e9))
+    found = divider.shortest_period(CELL, corner, tmp_path / "first")
+    runs = []
+    monkeypatch.setattr(divide, "divides", fake_divides(4.1e9, runs))
+    assert divider.shortest_period(CELL, corner, tmp_path / "again", found) == found
+    assert len(runs) == 2
 
 
 def test_shortest_period_inside_the_search(monkeypatch, tmp_path):
@@ -249,6 +303,44 @@ def test_shortest_period_inside_the_search(monkeypatch, tmp_path):
     monkeypatch.setattr(divide, "divides", fake_divides(1e12))
     with pytest.raises(MeasureError):
         divider.shortest_period(CELL, kit.corner("typ_1p20V_25C"), tmp_path)
+
+
+def test_shortest_period_of_a_divider_that_never_divides(monkeypatch, tmp_path):
+    from ritog.characterise import divide
+    monkeypatch.setattr(divide, "divides", fake_divides(0))
+    with pytest.raises(MeasureError):
+        divider.shortest_period(CELL, kit.corner("typ_1p20V_25C"), tmp_path, 1 / 3.7e9)
+
+
+# --------------------------------------------------------------
+# Where the searches start
+# --------------------------------------------------------------
+
+PRIOR = CASES / "prior.lib"
+
+
+def test_prior_from_liberty():
+    prior = divider.read_prior(PRIOR, "ritog_tff2")
+    assert prior.period == pytest.approx(0.27027e-9)
+    assert prior.width["high"] == pytest.approx([97.2492e-12, 97.2492e-12, 139.968e-12])
+    assert prior.width["low"] == pytest.approx([88.25e-12, 94.9169e-12, 161.915e-12])
+
+
+def test_no_prior_without_the_file_or_the_cell(tmp_path):
+    assert divider.read_prior(tmp_path / "ritog_typ.lib", "ritog_tff2") == divider.Prior()
+    assert divider.read_prior(PRIOR, "ritog_nokit") == divider.Prior()
+
+
+@pytest.mark.parametrize("change", [("min_period : 0.27027;", "min_period : fast;"),
+                                    ("min_period : 0.27027;", ""),
+                                    ('"0.0972492, 0.0972492, 0.139968"', '"0.0972492, 0.0972492"'),
+                                    ("min_period : 0.27027;", "min_period : -0.27027;"),
+                                    ("cell (ritog_tff2) {", "cell (ritog_tff2) {{")])
+def test_garbled_prior_refused(tmp_path, change):
+    path = tmp_path / "prior.lib"
+    path.write_text(PRIOR.read_text().replace(*change))
+    with pytest.raises(divider.CharacteriseError):
+        divider.read_prior(path, "ritog_tff2")
 
 
 # --------------------------------------------------------------
@@ -267,6 +359,30 @@ def test_clock_pulse_shorter_than_its_edges_stays_in_the_rails():
     points = divider.clock(VDD, [(1e-9, 60e-12), (1.02e-9, 60e-12)], 2e-9)
     assert all(0 <= v <= VDD for _, v in points)
     assert max(v for _, v in points) < VDD
+
+
+def test_clock_that_starts_high_falls_first():
+    points = divider.clock(VDD, [(1e-9, 60e-12), (2e-9, 60e-12)], 3e-9, high=True)
+    waves = Waves([t for t, _ in points], {"clk": [v for _, v in points]})
+    assert points[0][1] == VDD and points[-1][1] == VDD
+    assert waves.crossings("clk", VDD / 2, False) == [pytest.approx(1e-9)]
+    assert waves.crossings("clk", VDD / 2, True) == [pytest.approx(2e-9)]
+
+
+def test_deck_from_a_settled_state_sets_every_net():
+    cell = divider.read_cell("ritog_tff2", config=CASES / "start.toml", netlist=NETLIST)
+    start = {net: 0.5 for net in cell.nets} | {"q": 0.0, "qn": VDD}
+    text = divider.deck(cell, kit.corner("typ_1p20V_25C"), "case", [(1e-9, 40e-12)], 2e-9, {"q": 1e-15},
+                        ("v(q)",), start)
+    assert all(f".ic v(xdut.{net})=0.5" in text for net in cell.nets)
+    assert ".ic v(q)=0" in text and f".ic v(qn)={VDD:g}" in text
+
+
+def test_deck_from_a_settled_state_needs_every_net():
+    cell = divider.read_cell("ritog_tff2", config=CASES / "start.toml", netlist=NETLIST)
+    with pytest.raises(KeyError):
+        divider.deck(cell, kit.corner("typ_1p20V_25C"), "case", [(1e-9, 40e-12)], 2e-9, {}, ("v(q)",),
+                     {"q": 0.0, "qn": VDD})
 
 
 def test_clock_edge_before_time_zero():
@@ -338,6 +454,12 @@ def test_models_of_the_slow_corner():
 def test_run_fails_on_a_broken_deck(tmp_path):
     with pytest.raises(kit.RunError):
         kit.run(tmp_path, "* broken deck\nr1 a 0\n.control\ntran 1n 2n\nquit\n.endc\n.end\n")
+
+
+def test_run_counts_its_cpu_time(tmp_path):
+    before = kit.cpu_seconds()
+    kit.run(tmp_path, "* one resistor\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n")
+    assert kit.cpu_seconds() > before
 
 
 def test_run_without_ngspice(tmp_path, monkeypatch):

@@ -159,6 +159,14 @@ def test_power_up_ramps_the_supply_and_sets_no_state():
     assert end == pytest.approx(30 * PERIOD)
 
 
+def test_power_up_check_stops_before_the_first_edge():
+    cell = divider.read_cell("ritog_tff2", config=CASES / "start.toml", netlist=CASES / "ritog_tff2.spice")
+    text, first, end = divide.divide_deck(divide.Setting(VDD, "* models", cell), PERIOD, 0.25, None, {"q": 1e-14},
+                                          "power-up", cycles=0)
+    assert end == pytest.approx(2 * PERIOD) and first > end
+    assert f"vclk clk 0 pwl(0 0 {end:.12g} 0)" in text
+
+
 def test_state_one_inverts_the_start_nets():
     cell = divider.read_cell("ritog_tff2", config=CASES / "start.toml", netlist=CASES / "ritog_tff2.spice")
     text, _, _ = divide.divide_deck(divide.Setting(VDD, "* models", cell), PERIOD, 0.25, 1, {"q": 1e-14}, "state 1")
@@ -174,17 +182,6 @@ def test_search_ends_next_to_the_edge_of_working():
     found, note = divide.search(lambda rate: rate <= edge, 3.7e9)
     step = (divide.SEARCH_HIGH / divide.SEARCH_LOW) ** (0.5 ** divide.SEARCH_STEPS)
     assert edge / step <= found <= edge and note == ""
-
-
-@pytest.mark.parametrize("edge", [3.705e9, 3.6735e9, 4.52e9, 11.0e9])
-def test_bracketed_search_ends_within_its_bracket(edge):
-    found, note = divide.search(lambda rate: rate <= edge, 3.7e9, bracket=divide.PERIOD_BRACKET)
-    assert edge / (1 + divide.PERIOD_BRACKET) <= found <= edge and note == ""
-
-
-def test_bracketed_search_keeps_a_specified_rate_that_works():
-    found, _ = divide.search(lambda rate: rate <= 3.7001e9, 3.7e9, bracket=divide.PERIOD_BRACKET)
-    assert found >= 3.7e9
 
 
 def test_search_refuses_a_divider_that_fails_at_its_bottom():

@@ -33,7 +33,6 @@ STATED_LOAD   = divider.MAX_LOAD
 
 # Rate search and its second path
 SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS = 0.5, 3.0, 7
-PERIOD_BRACKET, MORE_STEPS = 0.002, 5     # the shortest period's search goes on to 0.2 %
 AGREEMENT     = 1.5
 SETUP_SHORTEST, SETUP_LONGEST, SETUP_STEPS = 1e-12, 0.9e-9, 8
 
@@ -78,20 +77,21 @@ def extreme(waves, name, start, end, pick):
     return pick(values)
 
 
-def clock_edges(period, share, first):
+def clock_edges(period, share, first, cycles=LENGTH):
     """Mid-swing times and lengths of a 50% clock whose edges each last share of the period."""
     if not 0 < share <= 0.5:
         raise divider.CharacteriseError(f"an input edge of {share} of the period does not fit a 50% clock")
     length = share * period
-    return [(first + k * period / 2, length) for k in range(2 * LENGTH)]
+    return [(first + k * period / 2, length) for k in range(2 * cycles)]
 
 
-def divide_deck(setting, period, share, state, loads, title, probes=("v(clk)", "v(q)", "v(qn)")):
-    """state: None for power-up (supply ramp, every node at 0 V), else 0 or 1 from the start nets."""
+def divide_deck(setting, period, share, state, loads, title, probes=("v(clk)", "v(q)", "v(qn)"), cycles=LENGTH):
+    """state: None for power-up (supply ramp, every node at 0 V), else 0 or 1 from the start nets. The run
+    ends after cycles input periods of clock; with none it ends where the first edge would begin."""
     cell, vdd = setting.cell, setting.vdd
     first = LEAD * period + share * period / 2
-    end = (LEAD + LENGTH) * period
-    points = " ".join(f"{t:.12g} {v:.6g}" for t, v in divider.ramps(vdd, clock_edges(period, share, first), end))
+    end = (LEAD + cycles) * period
+    points = " ".join(f"{t:.12g} {v:.6g}" for t, v in divider.ramps(vdd, clock_edges(period, share, first, cycles), end))
     nodes = " ".join(port.lower() for port in cell.ports)
     lines = [f"* {title}", setting.header.rstrip(), f'.include "{cell.netlist}"', f"xdut {nodes} {cell.name}", "vvss vss 0 0"]
     if state is None:
@@ -128,22 +128,15 @@ def divides(setting, folder, rate, share=DEFAULT_SLEW, state=None, load=STATED_L
 # Rate search
 # --------------------------------------------------------------
 
-def search(works, specified, steps=SEARCH_STEPS, low=SEARCH_LOW, high=SEARCH_HIGH, bracket=None):
+def search(works, specified, steps=SEARCH_STEPS, low=SEARCH_LOW, high=SEARCH_HIGH):
     """The highest rate at which works(rate) holds, by bisection on a log scale between low and high times the
-    specified rate. With bracket, the specified rate is tried first and, where it works, the search starts from
-    it, and the bisection goes on until top / bottom is at most 1 + bracket, at most MORE_STEPS steps more.
-    Returns (rate, note); the note says where the rate lies at an end of the range."""
+    specified rate. Returns (rate, note); the note says where the rate lies at the top of the range."""
     bottom, top = low * specified, high * specified
-    if bracket and works(specified):
-        bottom = specified
-    elif not works(bottom):
+    if not works(bottom):
         raise MeasureError(f"the divider fails at {bottom / 1e9:.4g} GHz, the bottom of the search")
     if works(top):
         return top, "at or above the top of the search"
-    more = MORE_STEPS if bracket else 0
-    for step in range(steps + more):
-        if step >= steps and top / bottom <= 1 + bracket:
-            break
+    for step in range(steps):
         middle = math.sqrt(bottom * top)
         if works(middle):
             bottom = middle
@@ -242,8 +235,8 @@ def setup_run(setting, folder, length, data_length, state, lead):
 def setup_time(setting, folder, length, data_length, state):
     """The least lead, between SETUP_SHORTEST and SETUP_LONGEST, at which the clock-to-Q delay stays within
     divider.PUSH_OUT of a long lead's."""
-    return divider.least(lambda lead, where: setup_run(setting, where, length, data_length, state, lead), folder,
-                         SETUP_SHORTEST, SETUP_LONGEST, SETUP_STEPS,
+    return divider.least([lambda lead, where: setup_run(setting, where, length, data_length, state, lead)], folder,
+                         SETUP_SHORTEST, SETUP_LONGEST, SETUP_STEPS, None,
                          lambda: f"the master does not take data set up {SETUP_LONGEST:.3g} s ahead ({folder})")
 
 

@@ -9,8 +9,9 @@ import tomllib
 from pathlib import Path
 
 from ritog import ROOT
-from ritog.characterise import kit, pool
+from ritog.characterise import kit, pool, search
 from ritog.characterise.waves import MeasureError, Waves, delay, slew
+from ritog.views import liberty
 
 # --------------------------------------------------------------
 # Grid and run lengths
@@ -24,14 +25,19 @@ LOWER, UPPER = 0.2, 0.8
 
 HALF         = 1e-9        # between the clock edges of a table run
 QUICK        = 50e-12      # edges that only lead up to a measurement
-STEPS        = 100         # time steps a clock period
+SETTLED      = 0.1e-9      # after a settled start, before the first edge begins
+STEP         = 50e-12      # longest time step; the integration takes shorter ones at edges
 OPTIONS      = ".option method=gear reltol=1e-4 chgtol=1e-16"
 
 # Pulse-width bisection, on a logarithmic scale
 SHORTEST     = 2e-12
 LONGEST      = 1e-9
-WIDTH_STEPS  = 8
+WIDTH_STEPS  = 8          # the grid holds 2 ** WIDTH_STEPS steps
 PUSH_OUT     = 0.10        # a pulse is too short once it delays the output by more
+
+# Shortest-period grid, on a logarithmic scale around the specification's rate
+RATE_STEP    = 0.002
+RATE_LOW, RATE_HIGH = 0.5, 3.0
 
 # Energy cross-check
 CHECK_CYCLES = 10
@@ -125,34 +131,41 @@ def ramp(slew):
     return slew / (UPPER - LOWER)
 
 
-def clock(vdd, edges, end):
-    """PWL points of a clock that starts low. edges: [(mid-swing time, slew)], rising first."""
-    return ramps(vdd, [(middle, ramp(slew)) for middle, slew in edges], end)
+def clock(vdd, edges, end, high=False):
+    """PWL points of a clock that starts low, or high. edges: [(mid-swing time, slew)]."""
+    return ramps(vdd, [(middle, ramp(slew)) for middle, slew in edges], end, high)
 
 
-def ramps(vdd, edges, end):
-    """PWL points of a clock that starts low. edges: [(mid-swing time, whole length of the edge)], rising first."""
+def ramps(vdd, edges, end, high=False):
+    """PWL points of a clock that starts low (rising first) or high (falling first).
+    edges: [(mid-swing time, whole length of the edge)]."""
     spans = []
     for k, (middle, length) in enumerate(edges):
         if length <= 0:
             raise CharacteriseError("a clock edge has no length")
         if middle - length / 2 < 0:
             raise CharacteriseError("a clock edge starts before time zero")
-        spans.append((middle - length / 2, middle + length / 2, 1 if k % 2 == 0 else -1))
+        spans.append((middle - length / 2, middle + length / 2, 1 if (k % 2 == 0) != high else -1))
 
     def level(t):
         share = sum(sign * min(max((t - begin) / (finish - begin), 0.0), 1.0) for begin, finish, sign in spans)
-        return min(max(share, 0.0), 1.0)
+        return min(max(share + (1.0 if high else 0.0), 0.0), 1.0)
 
     times = sorted({0.0, end, *(begin for begin, _, _ in spans), *(finish for _, finish, _ in spans)})
     return [(t, vdd * level(t)) for t in times]
 
 
-def deck(cell, corner, title, edges, end, loads, period, probes):
+def deck(cell, corner, title, edges, end, loads, probes, start=None, high=False):
+    """start: {net: volts} of a settled state, every inner net and Q and QN, with the clock at its level
+    (high or low); without it the start nets of state 0 are set and the clock starts low."""
     nodes = " ".join(port.lower() for port in cell.ports)
-    points = " ".join(f"{t:.12g} {v:.6g}" for t, v in clock(corner.vdd, edges, end))
-    started = [(net, volts(level, corner.vdd)) for net, level in cell.start]
-    step = period / STEPS
+    points = " ".join(f"{t:.12g} {v:.6g}" for t, v in clock(corner.vdd, edges, end, high))
+    if start is None:
+        started = [f"v(xdut.{net})={volts(level, corner.vdd):.6g}" for net, level in cell.start]
+    else:
+        started = [f"v(xdut.{net})={start[net]:.6g}" for net in cell.nets] + [f"v({pin})={start[pin]:.6g}"
+                                                                              for pin in ("q", "qn")]
+    step = STEP
     return "\n".join([
         f"* {title}",
         kit.header(corner).rstrip(),
@@ -162,7 +175,7 @@ def deck(cell, corner, title, edges, end, loads, period, probes):
         "vvss vss 0 0",
         f"vclk clk 0 pwl({points})",
         *(f"c{pin} {pin} 0 {load:.6g}" for pin, load in loads.items()),
-        *(f".ic v(xdut.{net})={level:.6g}" for net, level in started),
+        *(f".ic {level}" for level in started),
         OPTIONS,
         ".control",
         f"tran {step:.6g} {end:.12g} 0 {step:.6g}",
@@ -176,8 +189,8 @@ def deck(cell, corner, title, edges, end, loads, period, probes):
 PROBES = ("v(clk)", "v(q)", "v(qn)", "i(vvdd)", "i(vclk)")
 
 
-def simulate(cell, corner, folder, title, edges, end, loads, period):
-    text = deck(cell, corner, title, edges, end, loads, period, PROBES)
+def simulate(cell, corner, folder, title, edges, end, loads, start=None, high=False):
+    text = deck(cell, corner, title, edges, end, loads, PROBES, start, high)
     kit.run(folder, text)
     return Waves.read(Path(folder) / "waves.txt", PROBES, end)
 
@@ -194,24 +207,23 @@ def toggles(cell, k):
 # Tables
 # --------------------------------------------------------------
 
-def table_run(cell, corner, folder, slew_at, load_at):
-    """Five edges at the grid slew, both outputs at the grid load: two toggles, measured."""
+def table_run(cell, corner, folder, slew_at, load_at, start):
+    """Four edges at the grid slew from the settled state 0 with the clock low, both outputs at the grid
+    load: two toggles and two edges that switch no output, measured."""
     slew_value, load = SLEWS[slew_at], LOADS[load_at]
-    edges = [(HALF * (k + 1), slew_value) for k in range(5)]
-    end = HALF * 6
+    edges = [(0.5 * HALF + HALF * k, slew_value) for k in range(4)]
+    end = edges[-1][0] + HALF
     waves = simulate(cell, corner, folder, f"{cell.name} table run, slew {slew_value:.3g} s, load {load:.3g} F",
-                     edges, end, {"q": load, "qn": load}, 2 * HALF)
+                     edges, end, {"q": load, "qn": load}, start)
     vdd, found = corner.vdd, {"delay": {}, "transition": {}, "energy": {}, "clock": {True: [], False: []},
                               "charge": {True: [], False: []}}
-    active = [k for k in range(5) if toggles(cell, k)][:2]
-    quiet = [k for k in range(5) if not toggles(cell, k) and k > active[0]][:2]
     state = 0
-    for k in range(5):
+    for k in range(len(edges)):
         middle = edges[k][0]
         begin, finish = middle - 0.4 * HALF, middle + 0.8 * HALF
         supplied = -vdd * waves.charge("i(vvdd)", begin, finish)
         found["charge"][rising(k)].append(abs(waves.charge("i(vclk)", begin, finish)))
-        if k in active:
+        if toggles(cell, k):
             state = 1 - state
             for pin, up in (("Q", state == 1), ("QN", state == 0)):
                 node = f"v({pin.lower()})"
@@ -222,7 +234,7 @@ def table_run(cell, corner, folder, slew_at, load_at):
             inner = supplied - load * vdd ** 2
             found["energy"]["Q", "rise" if state else "fall"] = inner / 2
             found["energy"]["QN", "fall" if state else "rise"] = inner / 2
-        elif k in quiet:
+        else:
             for pin in ("v(q)", "v(qn)"):
                 if waves.crossings(pin, vdd / 2, True, begin, finish) or waves.crossings(pin, vdd / 2, False, begin, finish):
                     raise MeasureError(f"{pin} moves on a clock edge that must not toggle ({folder})")
@@ -263,23 +275,35 @@ def floating(cell, levels, vdd):
     return sorted(net for net in cell.nets if net in gates and root(net) not in tied)
 
 
-def leakage(cell, corner, folder):
-    """{(clock, state): watts}, from an operating point of each state, its nets set from a walk through them."""
+def walk(cell, corner, folder):
+    """{(clock, state): {net: volts}}, every inner net and Q and QN settled in each of the four states, from
+    one run that walks through them from the start nets. The table, pulse and leakage runs start from it."""
     order = [(0, 0), (1, 0), (0, 1), (1, 1)] if cell.active == "fall" else [(0, 0), (1, 1), (0, 1), (1, 0)]
     edges = [(HALF * (k + 1), QUICK) for k in range(3)]
     end = HALF * 4
     probes = tuple(f"v(xdut.{net})" for net in cell.nets) + ("v(q)", "v(qn)")
     text = deck(cell, corner, f"{cell.name} walk through its states", edges, end, {"q": LOADS[0], "qn": LOADS[0]},
-                2 * HALF, probes)
-    kit.run(Path(folder) / "walk", text)
-    waves = Waves.read(Path(folder) / "walk" / "waves.txt", probes, end)
-    walked = []
+                probes)
+    kit.run(folder, text)
+    waves = Waves.read(Path(folder) / "waves.txt", probes, end)
+    walked = {}
     for k, (level, state) in enumerate(order):
         held = HALF * (k + 0.9)
         levels = {net: waves.at(f"v(xdut.{net})", held) for net in cell.nets}
         levels |= {"clk": corner.vdd * level, "vdd": corner.vdd, "vss": 0.0, "q": waves.at("v(q)", held),
                    "qn": waves.at("v(qn)", held)}
-        walked.append(levels)
+        q, qn = levels["q"], levels["qn"]
+        if abs(q - corner.vdd * state) > 0.1 * corner.vdd or abs(qn - corner.vdd * (1 - state)) > 0.1 * corner.vdd:
+            raise MeasureError(f"the walk does not reach state {state} with clock {level}: Q {q:.3f} V, "
+                               f"QN {qn:.3f} V ({folder})")
+        walked[level, state] = levels
+    return walked
+
+
+def leakage(cell, corner, folder, starts):
+    """{(clock, state): watts}, from an operating point of each state, its nets set from the walk."""
+    order = list(starts)
+    walked = [starts[key] for key in order]
 
     # A dynamic cell loses a state at its operating point, since nothing drives the net that stores it. Such
     # a state is solved again with its floating gate nets held at their walked levels by sources of their
@@ -337,20 +361,16 @@ def read_value(log, name):
 # Pulse width
 # --------------------------------------------------------------
 
-def pulse_run(cell, corner, folder, kind, slew_value, state, width):
-    """(whether the outputs toggle and end right, the clock-to-Q delay) for one pulse from state."""
+def pulse_run(cell, corner, folder, kind, slew_value, state, width, starts):
+    """(whether the outputs toggle and end right, the clock-to-Q delay) for one pulse from the settled state,
+    with the clock resting low before a high pulse and high before a low one."""
     high = kind == "high"
-    for count in range(5):
-        toggled = sum(toggles(cell, k) for k in range(count))
-        if count % 2 == (0 if high else 1) and toggled % 2 == state:
-            break
-    edges = [(0.5 * HALF * (k + 1), QUICK) for k in range(count)]
-    first = 0.5 * HALF * (count + 2)
-    edges += [(first, slew_value), (first + width, slew_value)]
+    first = SETTLED + ramp(slew_value)
+    edges = [(first, slew_value), (first + width, slew_value)]
     end = first + width + HALF
     waves = simulate(cell, corner, folder, f"{cell.name} {kind} pulse of {width:.4g} s from state {state}",
-                     edges, end, {"q": LOADS[0], "qn": LOADS[0]}, 2 * HALF)
-    reference = first if toggles(cell, count) else first + width
+                     edges, end, {"q": LOADS[0], "qn": LOADS[0]}, starts[int(not high), state], not high)
+    reference = first if high == (cell.active == "rise") else first + width
     wanted = 1 - state
     final = waves.at("v(q)", end)
     ends_right = abs(final - corner.vdd * wanted) < 0.1 * corner.vdd
@@ -360,27 +380,41 @@ def pulse_run(cell, corner, folder, kind, slew_value, state, width):
     return True, crossings[-1] - reference
 
 
-def shortest_pulse(cell, corner, folder, kind, slew_value, state):
-    """The shortest pulse, between SHORTEST and LONGEST, that toggles the outputs within PUSH_OUT of a long one's delay."""
-    return least(lambda width, where: pulse_run(cell, corner, where, kind, slew_value, state, width), folder,
-                 SHORTEST, LONGEST, WIDTH_STEPS, lambda: f"a {kind} pulse of {LONGEST:.3g} s does not toggle {cell.name} ({folder})")
+def shortest_pulse(cell, corner, folder, kind, slew_value, starts, guess=None):
+    """The shortest pulse on the grid between SHORTEST and LONGEST that toggles the outputs from both states,
+    each within PUSH_OUT of a long pulse's delay from that state. guess: a width to start from."""
+    runs = [lambda width, where, state=state: pulse_run(cell, corner, where, kind, slew_value, state, width, starts)
+            for state in (0, 1)]
+    return least(runs, folder, SHORTEST, LONGEST, WIDTH_STEPS, guess,
+                 lambda: f"a {kind} pulse of {LONGEST:.3g} s does not toggle {cell.name} ({folder})")
 
 
-def least(run, folder, shortest, longest, steps, refused):
-    """The least time, by bisection on a log scale between shortest and longest, at which run(time, folder) gives
-    (True, a delay within PUSH_OUT of the delay at longest). refused() words the error where longest fails."""
-    works, far = run(longest, Path(folder) / "long")
-    if not works:
-        raise MeasureError(refused())
-    low, high = shortest, longest
-    for step in range(steps):
-        middle = math.sqrt(low * high)
-        works, late = run(middle, Path(folder) / f"step{step}")
-        if works and late <= far * (1 + PUSH_OUT):
-            high = middle
-        else:
-            low = middle
-    return high
+def least(runs, folder, shortest, longest, steps, guess, refused):
+    """The least time on a grid of 2 ** steps logarithmic steps from shortest to longest at which every
+    run(time, folder) gives (True, a delay within PUSH_OUT of its own delay at longest). The grid's points
+    are those of a bisection in steps steps. refused() words the error where a run fails at longest."""
+    far = []
+    for k, run in enumerate(runs):
+        works, late = run(longest, Path(folder) / f"long_{k}")
+        if not works:
+            raise MeasureError(refused())
+        far.append(late)
+    top = 2 ** steps
+
+    def point(index):
+        return shortest * (longest / shortest) ** (index / top)
+
+    def fails(index):
+        for k, run in enumerate(runs):
+            works, late = run(point(index), Path(folder) / f"run_{k}_at_{index}")
+            if not works or late > far[k] * (1 + PUSH_OUT):
+                return True
+        return False
+
+    start = None
+    if guess:
+        start = top * math.log(guess / shortest) / math.log(longest / shortest) - 1
+    return point(search.edge(search.remembered(fails), 0, top, start) + 1)
 
 
 def longer(first, second):
@@ -392,24 +426,38 @@ def longer(first, second):
 # Shortest period
 # --------------------------------------------------------------
 
-def shortest_period(cell, corner, folder):
+def rate_grid(specified, index):
+    """The period at a grid index, rounded to the six digits that Liberty carries."""
+    return float(f"{1e9 / (specified * (1 + RATE_STEP) ** index):.6g}") * 1e-9
+
+
+def shortest_period(cell, corner, folder, guess=None):
     """1 / the maximum toggle rate with the slowest edge of the divide bench (half the period) and the
-    stated load on both outputs, from power-up, bisected to 0.2 %; a last divide run confirms it as written."""
+    stated load on both outputs, from power-up: the shortest period on a grid of RATE_STEP steps at which
+    the divider divides while the next shorter one fails, both run. guess: a period to start from, else
+    the specification's."""
     from ritog.characterise import divide
 
     setting = divide.Setting(corner.vdd, kit.header(corner), cell)
     specified = corner.param(f"rate_{cell.name.removeprefix('ritog_')}")
-    steps = iter(range(3 + divide.SEARCH_STEPS + divide.MORE_STEPS))
     slowest = max(divide.SLEWS)
-    rate, note = divide.search(lambda rate: divide.divides(setting, Path(folder) / f"search{next(steps)}", rate, slowest)[0],
-                               specified, bracket=divide.PERIOD_BRACKET)
-    if note:
-        raise MeasureError(f"{cell.name} at {corner.name}: the rate search ends {note}")
-    period = float(f"{1e9 / rate:.6g}") * 1e-9
-    ok, why = divide.divides(setting, Path(folder) / "confirm", 1 / period, slowest)
-    if not ok:
-        raise MeasureError(f"{cell.name} at {corner.name} fails at its shortest period {period * 1e12:.1f} ps: {why}")
-    return period
+    bottom = math.floor(math.log(RATE_LOW) / math.log(1 + RATE_STEP))
+    top = math.ceil(math.log(RATE_HIGH) / math.log(1 + RATE_STEP))
+
+    @search.remembered
+    def works(index):
+        period = rate_grid(specified, index)
+        return divide.divides(setting, Path(folder) / f"at_{index}", 1 / period, slowest)[0]
+
+    start = 0 if not guess else math.log(1 / (guess * specified)) / math.log(1 + RATE_STEP)
+    found = search.edge(works, bottom, top, start)
+    if found == bottom and not works(bottom):
+        raise MeasureError(f"{cell.name} at {corner.name} fails at {1e-9 / rate_grid(specified, bottom):.4g} GHz, "
+                           "the bottom of the search")
+    if found == top - 1 and works(top):
+        raise MeasureError(f"{cell.name} at {corner.name} divides at {1e-9 / rate_grid(specified, top):.4g} GHz, "
+                           "the top of the search")
+    return rate_grid(specified, found)
 
 
 # --------------------------------------------------------------
@@ -418,13 +466,13 @@ def shortest_period(cell, corner, folder):
 
 def power_up(cell, corner, folder):
     """Checks that the cell settles in state 0, as start, Liberty and Verilog take it, when VDD ramps
-    from 0 V over 10 ns with CLK low and every node at 0 V."""
+    from 0 V over 10 ns with CLK low and every node at 0 V. The run stops before the first clock edge."""
     from ritog.characterise import divide
 
     setting = divide.Setting(corner.vdd, kit.header(corner), cell)
     period = 10e-9
     text, first, end = divide.divide_deck(setting, period, 0.25, None, {"q": LOADS[0], "qn": LOADS[0]},
-                                          f"{cell.name} power-up")
+                                          f"{cell.name} power-up", cycles=0)
     kit.run(folder, text)
     waves = Waves.read(Path(folder) / "waves.txt", ("v(clk)", "v(q)", "v(qn)"), end)
     settled(waves, corner.vdd, first - 0.2 * period, f"{cell.name} at {corner.name}")
@@ -446,7 +494,7 @@ def cycle_energy(cell, corner, folder, slew_value, load):
     half = HALF / 2
     edges = [(half * (k + 1), slew_value) for k in range(2 * CHECK_CYCLES)]
     end = half * (2 * CHECK_CYCLES + 1)
-    waves = simulate(cell, corner, folder, f"{cell.name} free-running clock", edges, end, {"q": load, "qn": load}, 2 * half)
+    waves = simulate(cell, corner, folder, f"{cell.name} free-running clock", edges, end, {"q": load, "qn": load})
     begin, finish = half * 4.5, half * (2 * CHECK_CYCLES + 0.5)
     cycles = (finish - begin) / (2 * half)
     points = [begin] + [t for t in waves.time if begin < t < finish] + [finish]
@@ -472,12 +520,47 @@ def agrees(simulated, predicted, factor=CHECK_FACTOR):
 # One cell at one corner
 # --------------------------------------------------------------
 
-def characterise(cell, corner, folder):
+@dataclasses.dataclass(frozen=True)
+class Prior:
+    """Figures of an earlier Liberty file from which the searches start; None where it has none."""
+
+    period: float = None
+    width: dict = None           # "high" or "low": [slew]
+
+
+def read_prior(path, name):
+    """The min_period and min_pulse_width of cell name in a Liberty file. A missing file, or a file
+    without the cell, gives an empty Prior; a file that cannot be read is an error."""
+    path = Path(path)
+    if not path.is_file():
+        return Prior()
+    try:
+        cells = [group for group in liberty.read(path.read_text()).all("cell") if name in group.names]
+        if not cells:
+            return Prior()
+        clock = cells[0].one("pin", "CLK")
+        timing = [group for group in clock.all("timing") if group.attributes.get("timing_type") == "min_pulse_width"]
+        if len(timing) != 1:
+            raise liberty.LibertyError(f"pin CLK of {name} has {len(timing)} min_pulse_width groups")
+        width = {kind: [value * liberty.TIME for value in timing[0].one(group).numbers("values")]
+                 for kind, group in (("high", "rise_constraint"), ("low", "fall_constraint"))}
+        period = float(clock.attributes["min_period"]) * liberty.TIME
+    except (liberty.LibertyError, KeyError, ValueError, OSError) as error:
+        raise CharacteriseError(f"cannot read the searches' start from {path}: {error}") from None
+    if any(len(values) != len(SLEWS) for values in width.values()) or period <= 0:
+        raise CharacteriseError(f"{path}: {name} does not give one pulse width a slew and a positive min_period")
+    return Prior(period, width)
+
+
+def characterise(cell, corner, folder, prior=Prior()):
     folder = Path(folder)
+    before = kit.cpu_seconds()
+    starts = walk(cell, corner, folder / "walk")
+    walked = kit.cpu_seconds() - before
     grid = [(s, c) for s in range(len(SLEWS)) for c in range(len(LOADS))]
-    widths = [(kind, s, state) for kind in ("high", "low") for s in range(len(SLEWS)) for state in (0, 1)]
-    jobs = [("period", None)] + [("table", point) for point in grid] + [("width", item) for item in widths]
-    jobs += [("leakage", None), ("check", None), ("power-up", None)]
+    widths = [(kind, s) for kind in ("high", "low") for s in range(len(SLEWS))]
+    jobs = [("period", None)] + [("width", item) for item in widths] + [("table", point) for point in grid]
+    jobs += [("check", None), ("leakage", None), ("power-up", None)]
 
     def work(job):
         before = kit.cpu_seconds()
@@ -487,13 +570,14 @@ def characterise(cell, corner, folder):
     def measure(job):
         kind, item = job
         if kind == "table":
-            return table_run(cell, corner, folder / f"table_{item[0]}_{item[1]}", *item)
+            return table_run(cell, corner, folder / f"table_{item[0]}_{item[1]}", *item, starts[0, 0])
         if kind == "width":
-            return shortest_pulse(cell, corner, folder / f"width_{item[0]}_{item[1]}_{item[2]}", item[0], SLEWS[item[1]], item[2])
+            guess = prior.width[item[0]][item[1]] if prior.width else None
+            return shortest_pulse(cell, corner, folder / f"width_{item[0]}_{item[1]}", item[0], SLEWS[item[1]], starts, guess)
         if kind == "leakage":
-            return leakage(cell, corner, folder / "leakage")
+            return leakage(cell, corner, folder / "leakage", starts)
         if kind == "period":
-            return shortest_period(cell, corner, folder / "period")
+            return shortest_period(cell, corner, folder / "period", prior.period)
         if kind == "power-up":
             return power_up(cell, corner, folder / "power_up")
         return cycle_energy(cell, corner, folder / "check", SLEWS[1], LOADS[1])
@@ -501,6 +585,7 @@ def characterise(cell, corner, folder):
     done = pool.each(work, jobs)
     results = {job: result for job, (result, _) in zip(jobs, done)}
     figures = Figures()
+    figures.cpu["walk"] = walked
     for (kind, _), (_, seconds) in zip(jobs, done):
         figures.cpu[kind] = figures.cpu.get(kind, 0.0) + seconds
     quiet = "rise" if cell.active == "fall" else "fall"
@@ -514,7 +599,7 @@ def characterise(cell, corner, folder):
     figures.capacitance = {"rise": mean(middle[True]) / corner.vdd, "fall": mean(middle[False]) / corner.vdd}
     figures.leakage = results["leakage", None]
     for kind in ("high", "low"):
-        figures.width[kind] = [longer(results["width", (kind, s, 0)], results["width", (kind, s, 1)]) for s in range(len(SLEWS))]
+        figures.width[kind] = [results["width", (kind, s)] for s in range(len(SLEWS))]
     figures.period = results["period", None]
     simulated = results["check", None]
     figures.check = (simulated, predicted_cycle(figures, corner.vdd, 1, 1))

@@ -38,6 +38,8 @@ def main(argv=None):
     parser.add_argument("--runs", default=str(ROOT / "build" / "char"), help="run folders")
     parser.add_argument("--out", default=str(ROOT / "build" / "lib"))
     parser.add_argument("--run", default="an unnamed run", help="the run that the comment names")
+    parser.add_argument("--prior", default=str(ROOT / "lib"),
+                        help="folder of earlier Liberty files whose min_period and min_pulse_width start the searches")
     parser.add_argument("--corner", action="append", help="a corner (default every one)")
     parser.add_argument("--cells", action="store_true", help="print the cells that are characterised, and stop")
     args = parser.parse_args(argv)
@@ -56,7 +58,8 @@ def main(argv=None):
                 cell = divider.read_cell(name, active, netlist=Path(args.extracted) / f"{name}.spice")
                 if name not in size:
                     raise divider.CharacteriseError(f"{args.lef} has no macro {name}")
-                figures = divider.characterise(cell, corner, Path(args.runs) / corner.name / name)
+                prior = divider.read_prior(Path(args.prior) / f"ritog_{corner.name}.lib", name)
+                figures = divider.characterise(cell, corner, Path(args.runs) / corner.name / name, prior)
                 lines.append(liberty.divider_cell(name, size[name], figures, active, divider.MAX_LOAD))
                 simulated, predicted = figures.check
                 print(f"ritog lib: {name} at {corner.name}: free-running {simulated * 1e15:.4g} fJ a cycle, "
