@@ -50,7 +50,7 @@ module ritog_tspc2 (CLK, Q, QN);
     (posedge CLK => (QN : Q)) = (0.197, 0.189);
     $width (posedge CLK, 0.069);
     $width (negedge CLK, 0.084);
-    $period (posedge CLK, 0.161);
+    $period (posedge CLK, 0.162);
   endspecify
 endmodule
 `endcelldefine
