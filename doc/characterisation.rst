@@ -11,10 +11,13 @@ Every divider with logic is characterised into one Liberty file a corner,
 extract`` writes (``build/extracted/CELL.spice``), with the kit's model
 sections for the corner, ``.option seed=1``, one ngspice thread a run and one
 run folder a run under ``build/char``. Runs go to a pool with one worker a core.
-``make lib`` writes ``build/lib``, and ``make refresh`` copies the rebuilt LEF
-and Liberty over the committed ones and then writes ``verilog/ritog.v`` from the
-committed typical Liberty. Sign-off holds the committed files to the rebuilt
-ones (``[[rebuilt]]``), so ``make test`` characterises on every run.
+``make lib`` writes ``build/lib`` when a Liberty file there is missing or older
+than an extracted netlist, the LEF, the characteriser or the sign-off
+configuration, and ``make signoff`` does the same before it signs off. ``make
+refresh`` copies the rebuilt LEF and Liberty over the committed ones and then
+writes ``verilog/ritog.v`` from the committed typical Liberty. Sign-off holds
+the committed files to the rebuilt ones (``[[rebuilt]]``), so ``make test``
+characterises on every run from a fresh clone.
 
 A divider is an ``ff`` group whose next state is the inverted state, clocked on
 the edge given for it in ``ritog/slices/__init__.py`` (the falling edge for
@@ -41,10 +44,14 @@ ramps. The table below gives the axes of every table.
    * - ``max_capacitance`` on Q and QN
      - 10 fF, the stated load of a drive-1 divider
 
-The runs of one cell at one corner are given in the table below. Time steps are
-1/100 of the clock period of each run, with gear integration at a relative
-tolerance of 1e-4 and a charge tolerance of 1e-16 C. The coarser default charge
-tolerance stops the slow-corner pulse runs with a time step too small.
+The runs of one cell at one corner are given in the table below. Every run but
+the divide runs starts from a settled state that the walk measures. Its
+``.ic`` lines set every inner net and both outputs to their levels 0.9 ns after
+the walk's edge into that state. The time step is at most 50 ps, and gear
+integration at a relative tolerance of 1e-4 and a charge tolerance of 1e-16 C
+takes shorter steps at the edges. The coarser default charge tolerance stops
+the slow-corner pulse runs with a time step too small. The divide runs keep the
+divide bench's step of 1/100 of the input period (Section 5).
 
 .. list-table::
    :header-rows: 1
@@ -53,18 +60,26 @@ tolerance stops the slow-corner pulse runs with a time step too small.
      - Count
      - Stimulus
      - Gives
+   * - Walk
+     - 1
+     - three clock edges 1 ns apart from the start nets
+     - the settled levels of the four states (clock low or high, state 0
+       or 1), from which the other runs start
    * - Table
      - 9, one a grid point
-     - five clock edges 1 ns apart at the grid slew, both outputs at the grid load
-     - delay and slew of Q and QN, rise and fall; internal energy; clock energy;
-       pin capacitance
+     - four clock edges 1 ns apart at the grid slew from state 0 with the
+       clock low, both outputs at the grid load
+     - delay and slew of Q and QN, rise and fall; internal energy; clock
+       energy; pin capacitance
    * - Pulse width
-     - 12 bisections of 9 runs
-     - one high or one low clock pulse from each state, at each slew
+     - 6 searches (high and low at each slew), each with one long pulse from
+       each state and about three short ones
+     - one high or one low clock pulse from the settled state, clock resting
+       low before a high pulse and high before a low one
      - ``min_pulse_width``, high and low
    * - Leakage
-     - 2
-     - a walk through the four states, then an operating point of each
+     - 1 or 2
+     - an operating point of the four states, set from the walk
      - ``leakage_power`` in each state and their mean
    * - Energy check
      - 1
@@ -72,12 +87,24 @@ tolerance stops the slow-corner pulse runs with a time step too small.
      - the cross-check of Section 4
    * - Power-up
      - 1
-     - VDD ramped from 0 V over 10 ns with CLK low and every node at 0 V
+     - VDD ramped from 0 V over 10 ns with CLK low and every node at 0 V,
+       until 20 ns
      - a check that the divider settles in state 0
    * - Shortest period
-     - a search of up to 15 divide runs and one more
+     - two divide runs, or a longer search
      - the divide bench of Section 5 at 50% edges and 10 fF, from power-up
      - ``min_period``
+
+Both searches run on fixed grids and start from the figure that the committed
+Liberty file of the corner gives for the cell (``ritog lib --prior``). Each
+steps out from that figure by strides that double until it holds a passing and
+a failing point next to each other, and then bisects. When the figure is still
+right, the search costs two runs for ``min_period`` and three or four for a
+pulse width. Where pass and fail change only once along the grid, as the
+searches take them to, the result is the same grid point from any start. A
+cell that the committed files do not hold is searched from the specification's
+rate and from the middle of the pulse-width grid. A committed file that cannot
+be read stops ``ritog lib``.
 
 3 Definitions
 =============
@@ -112,16 +139,18 @@ The figures are defined as the table below gives them. Every entry that
    * - ``min_pulse_width``
      - The shortest pulse, measured between mid-rail crossings, after which Q
        ends at the new state with a delay no more than 10% above that of a
-       1 ns pulse. It is found by bisection in 8 logarithmic steps between
-       2 ps and 1 ns, from state 0 and from state 1, and the longer of the two
-       is given.
+       1 ns pulse, from state 0 and from state 1. The widths are taken on a
+       grid of 256 logarithmic steps between 2 ps and 1 ns, the points of a
+       bisection in 8 steps (2.5% apart), and the shortest grid width that
+       serves both states is given.
    * - ``min_period``
      - The reciprocal of the maximum toggle rate at the slowest edge of the
        divide bench (half the period) with 10 fF on both outputs, from
-       power-up, rounded to six digits. The search of Section 5 starts from
-       the specification's rate where the cell divides there, and bisects on
-       until its bracket is at most 0.2% wide. A last divide run at that
-       period must pass, or ``ritog lib`` fails.
+       power-up. Periods are taken on a grid of 0.2% steps of rate around the
+       specification's rate, from half to three times it, each rounded to the
+       six digits that the Liberty file carries. The period given is one at
+       which the cell was run and divides, and the next shorter grid period
+       was run and fails.
 
 4 Energy cross-check
 ====================

@@ -256,7 +256,7 @@ are cases 34 to 37.
      - The CLK pin of the resized ``ritog_tff2`` carries 14.5 fF at the typical corner, more than the 10 fF that an output may drive, so a ``ritog_tff2`` cannot clock another within its ``max_capacitance``, as ``ritog_div4`` needs.
      - serious
      - Open. The column's first stage needs a lighter clock input or a buffered output, to be settled with ``ritog_div4`` (step 6).
-     - Later step 6: spec rows ``div4_divides``.
+     - Pending row ``plan:open:tff2_clock_load``. Later step 6: spec rows ``div4_divides``.
    * - 32
      - The resized cell is 29.28 um wide. Signoff's DRC of a fill slice places it between two copies of the narrowest row cell with taps only at the row's ends, and a tapless ``ritog_tff2`` of that width left N+ and P+ Activ more than 20 um from a tie (LU.a, LU.b).
      - serious
@@ -265,8 +265,8 @@ are cases 34 to 37.
    * - 33
      - The rate search of 7 steps has a resolution of 1.4%. At 50% edges and the typical corner it returned 3.673 GHz, so ``min_period`` (272.2 ps) was longer than the specification's period (270.3 ps), although the cell divides at 3.70 GHz.
      - moderate
-     - Fixed. The search for ``min_period`` starts from the specification's rate where the cell divides there and bisects on until its bracket is at most 0.2% wide. It now gives 270.27 ps typical and 448.17 ps slow. The margin at 50% edges is under 0.3%.
-     - Unit tests ``test_bracketed_search_ends_within_its_bracket`` and ``test_shortest_period_from_the_search``, and ``ritog lib``'s confirming run.
+     - Fixed. The search for ``min_period`` runs on a grid of 0.2% steps of rate, and the period given is one at which the cell was run and divides. It gives 270.27 ps typical and 447.97 ps slow. The margin at 50% edges is under 0.3%.
+     - Unit tests ``test_shortest_period_*``.
    * - 34
      - The reviewer's case for 33: ``ritog bench divide_tff2 --slew 0.5`` passes at 3.673 and 3.700 GHz and fails from 3.710 GHz, and OpenSTA reported ``min_period`` violated for a clock of 270.27 ps.
      - moderate
@@ -315,7 +315,7 @@ was found while the slice was drawn.
      - The Liberty leakage mixes two definitions. States that the operating point holds keep its figure, among them 23.3 uW typical with CLK high and F low, where A and B are undriven. The others are solved with their floating nets held (0.77 to 0.92 nW). With the nets held in every state the mean would be about 6 nW against 5.84 uW. A clock stopped high loses the state within 10 us to 1 ms.
      - moderate
      - None now. The states that signoff's own operating point holds must keep that point's figure, or check arcs fails them. The definition and the stopped-clock draw are stated in ``doc/characterisation.rst``, Section 6.2.
-     - Check arcs (leakage of the states held).
+     - Check arcs (leakage of the states held). Pending row ``plan:open:tspc2_stopped_clock``.
    * - 40
      - The lowest rate of 0.965 MHz typical and 1.142 MHz slow at 25% edges is set by the 250 ns clock edge (with 2% edges the cell divides there). The charge holds down to below 0.5 MHz typical and fails at 0.2 MHz, so the 100 MHz row only catches a gross loss.
      - minor
@@ -329,13 +329,13 @@ was found while the slice was drawn.
    * - 42
      - The TSPC rate has no second path: ``ritog rate ritog_tspc2`` needs ``--search-only``, and the plan asks 1/(tCQ + tsu) of every CMOS divider. F's pull-down goes through MN4 to X3, so opening the loop takes moving the gates of MP1 and MN1, which ``open_loop`` does not do.
      - minor
-     - Open. The locked pending list takes no new ``plan:`` row, so the gap stands here and in the closing note of the step.
-     - Later step 7: the datasheet's rate searches.
+     - Open.
+     - Pending row ``plan:open:tspc2_second_path``. Later step 7: the datasheet's rate searches.
    * - 43
      - The pins of Q and QN reach only the Metal1 track crossings at y 0.42 and 0.84 um, and a Via1 at 0.42 um brings Metal1 within 0.095 um of the VSS rail (M1.b, M1.e), so each output has one usable access point.
      - minor
      - Open. The output straps are to reach y 1.26 um.
-     - Check routed reaches both pins in the block.
+     - Check routed reaches both pins in the block. Pending row ``plan:open:tspc2_access_points``.
    * - 44
      - The lane router drew a link from the nearest end of a terminal at drawing time, which an earlier link of the same net could have added, instead of the end that its search had reserved, so a pad could land on another net's cell.
      - moderate
