@@ -47,32 +47,28 @@ views: lef verilog
 # The very netlist that signoff simulates. A netlist that comes out the same
 # keeps its time, so that the Liberty below is not characterised again.
 extract: gds
-	@cells=$$($(PYTHON) -m ritog lib --cells) || exit 1; \
-	 for cell in $$cells; do \
-	     netlist=build/extracted/$$cell.spice; \
-	     if [ -f $$netlist ]; then cp -p $$netlist $$netlist.previous; fi; \
-	     $(SIGNOFF) extract signoff/ritog.toml $$cell || exit 1; \
-	     if cmp -s $$netlist $$netlist.previous; then touch -r $$netlist.previous $$netlist; fi; \
-	     rm -f $$netlist.previous; \
-	 done
+	$(PYTHON) -m ritog extract --signoff $(SIGNOFF)
 
 # The Liberty is older than what it is made from when a netlist, the LEF's
-# areas, the characteriser or the sign-off configuration has changed since.
-# A second make reads the times after extraction.
+# areas, the characteriser, the sign-off configuration, or the kit's models
+# and ngspice (the stamp's text) have changed since. A second make reads the
+# times after extraction.
 CHARACTERISED := $(shell $(PYTHON) -m ritog lib --cells 2>/dev/null)
 NETLISTS      := $(foreach cell,$(CHARACTERISED),build/extracted/$(cell).spice)
 CHARACTERISER := $(wildcard ritog/characterise/*.py) ritog/views/liberty.py ritog/slices/__init__.py \
                  signoff/ritog.toml signoff/ritog.limits.toml
 BUILT_LIBS    := $(patsubst lib/%,build/lib/%,$(wildcard lib/ritog_*.lib))
 BUILT_LEF     := build/lef/ritog.lef
+KIT_STAMP     := build/kit.stamp
 
 lib: lef extract
+	$(PYTHON) -m ritog lib --kit-stamp $(KIT_STAMP)
 	@$(MAKE) --no-print-directory liberty
 
 liberty: $(BUILT_LIBS)
 	@test -n "$(BUILT_LIBS)" || { echo "lib/ holds no ritog_*.lib to characterise again"; exit 1; }
 
-$(BUILT_LIBS) &: $(NETLISTS) $(CHARACTERISER) $(BUILT_LEF)
+$(BUILT_LIBS) &: $(NETLISTS) $(CHARACTERISER) $(BUILT_LEF) $(KIT_STAMP)
 	@test -n "$(CHARACTERISED)" || { echo "ritog lib --cells names no cell"; exit 1; }
 	rm -rf build/char
 	$(PYTHON) -m ritog lib --run "make lib at $(COMMIT)"

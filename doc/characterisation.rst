@@ -12,8 +12,11 @@ extract`` writes (``build/extracted/CELL.spice``), with the kit's model
 sections for the corner, ``.option seed=1``, one ngspice thread a run and one
 run folder a run under ``build/char``. Runs go to a pool with one worker a core.
 ``make lib`` writes ``build/lib`` when a Liberty file there is missing or older
-than an extracted netlist, the LEF, the characteriser or the sign-off
-configuration, and ``make signoff`` does the same before it signs off. ``make
+than an extracted netlist, the LEF, the characteriser, the sign-off
+configuration or ``build/kit.stamp``, and ``make signoff`` does the same before
+it signs off. The stamp holds ``PDK_ROOT``, a hash of the kit's model cards and
+compiled device models, and the version of ngspice, and it is written anew only
+when that text changes. The kit's files carry no useful time of their own. ``make
 refresh`` copies the rebuilt LEF and Liberty over the committed ones and then
 writes ``verilog/ritog.v`` from the committed typical Liberty. Sign-off holds
 the committed files to the rebuilt ones (``[[rebuilt]]``), so ``make test``
@@ -44,14 +47,17 @@ ramps. The table below gives the axes of every table.
    * - ``max_capacitance`` on Q and QN
      - 10 fF, the stated load of a drive-1 divider
 
-The runs of one cell at one corner are given in the table below. Every run but
-the divide runs starts from a settled state that the walk measures. Its
-``.ic`` lines set every inner net and both outputs to their levels 0.9 ns after
-the walk's edge into that state. The time step is at most 50 ps, and gear
-integration at a relative tolerance of 1e-4 and a charge tolerance of 1e-16 C
-takes shorter steps at the edges. The coarser default charge tolerance stops
-the slow-corner pulse runs with a time step too small. The divide runs keep the
-divide bench's step of 1/100 of the input period (Section 5).
+The runs of one cell at one corner are given in the table below. The table,
+pulse-width and leakage runs start from a settled state that the walk
+measures. Their ``.ic`` lines set every inner net and both outputs to the
+levels 0.9 ns after the walk's edge into that state. The walk and the energy
+check start from the start nets of state 0. The time step of the walk, table,
+pulse-width and energy runs is at most 50 ps, and gear integration at a
+relative tolerance of 1e-4 and a charge tolerance of 1e-16 C takes shorter
+steps at the edges. The coarser default charge tolerance stops the slow-corner
+pulse runs with a time step too small. The divide and power-up runs keep the
+divide bench's step of 1/100 of the input period (Section 5), which is 100 ps
+for the power-up run.
 
 .. list-table::
    :header-rows: 1
@@ -358,7 +364,74 @@ floating nets would give a mean of about 6 nW, but a clock stopped high loses
 the state within 10 us to 1 ms, so the figures of a stopped clock hold only
 for that long (case 39 of the design review).
 
-7 Verilog model
+6.3 Refresh with the grid searches
+----------------------------------
+
+The committed Liberty files now come from ``make refresh`` at commit 3ca2967,
+the first run with the searches of Section 2. Every pulse width and every
+leakage figure came out as in the tables above. Delays moved by less than
+0.03%, energies by less than 0.1% and output slews by up to 0.8%, the last
+from the step limit of 50 ps. The
+``min_period`` figures lie on the grid of Section 3. They are 270.27 ps
+typical and 447.97 ps slow for ``ritog_tff2``, and 161.50 ps typical and
+263.32 ps slow for ``ritog_tspc2``.
+
+7 Run time
+==========
+
+``ritog lib`` prints the CPU time of its ngspice runs by kind of run, from the
+resource use of each run. The table below gives the sum over both dividers and
+both corners of two runs on 2 cores (``taskset -c 0,1``) of this machine. The
+first is ``ritog lib`` at commit 73dda95, the last with the bisections and the
+walked starts of every run, and the second is the ``make test`` of ``.ci/run``
+on a fresh clone at commit 1c26dd1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU time before (s)
+     - CPU time after (s)
+   * - Walk
+     - in leakage
+     - 5.7
+   * - Table
+     - 82.0
+     - 54.3
+   * - Pulse width
+     - 595.5
+     - 115.5
+   * - Shortest period
+     - 397.6
+     - 64.3
+   * - Leakage
+     - 18.3
+     - 10.6
+   * - Energy check
+     - 26.6
+     - 21.9
+   * - Power-up
+     - 85.7
+     - 3.3
+   * - All ngspice runs
+     - 1205.4
+     - 275.8
+   * - ``ritog lib``, wall time on 2 cores
+     - 646
+     - 147
+
+The cost of a cell for both corners fell from 10.1 to 2.45 CPU minutes,
+counted as twice the wall time of the 2-core run. Most of the gain is in the
+searches, which now take two divide runs for ``min_period`` and five pulse
+runs for each pulse width where the committed figures still hold. A cell
+without committed figures costs more. A run of ``ritog lib`` with an empty
+``--prior`` folder at commit 0b64762 on 2 cores took 5.9 CPU minutes for
+``ritog_tff2`` and 6.4 for ``ritog_tspc2``, so a new cell should be refreshed
+once it is drawn. Each ngspice run spends about 0.3 s
+reading the kit's models, and the 182 runs of the second run lost about 20% of
+its cost that way.
+
+8 Verilog model
 ===============
 
 ``verilog/ritog.v`` holds a model of every slice. A divider is one state bit
@@ -368,7 +441,7 @@ point (40 ps, 4 fF) of the typical Liberty, the high and low pulse widths at
 10 ps as ``$width`` checks and ``min_period`` as a ``$period`` check. The tap,
 end cap and fill slices are empty modules, as the kit's fill cells are.
 
-8 Open items
+9 Open items
 ============
 
 The tap, end cap and fill slices have no Liberty, since they have no pins but

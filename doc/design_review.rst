@@ -342,4 +342,53 @@ was found while the slice was drawn.
      - Fixed in ``ritog/draw/route.py``: each link keeps the ends its search reserved. The drawn slices are unchanged.
      - Unit test ``test_second_link_keeps_its_reserved_end``.
 
+7 Review of the characteriser's run time
+========================================
+
+The characteriser was brought within its budget of 3 CPU minutes a cell by
+searches on fixed grids that start from the committed Liberty, runs from
+settled states, a shorter power-up run, a longer time step outside the divide
+runs, and a make rule that characterises only a stale Liberty. The change went
+to one reviewer who had no part in it, with the requirements, the plan and the
+changed code and documents. Its findings are cases 45 to 49, and each was
+checked before it was mended. The reviewer found no result that depends on
+where a search starts, in scans of ±8 grid steps around every committed pulse
+width of both cells at the typical corner, and of 19 and 20 grid periods around
+the typical ``min_period`` of ``ritog_tspc2`` and ``ritog_tff2``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 45
+     - The Liberty rule did not depend on the kit's models or on ngspice. With a junction capacitance parameter of both ``sg13_lv`` devices raised 1.3 times in a copy of the kit, ``make -n liberty`` planned no run, while ``ritog_tspc2`` failed at its committed ``min_period`` and divided only from 163.78 ps, 1.4% longer. The kit's files are dated 1970, so listing them would not help.
+     - moderate
+     - Fixed. ``ritog lib --kit-stamp`` writes ``build/kit.stamp`` (``PDK_ROOT``, a hash of the model cards and compiled models, the ngspice version) only when its text changes, and the Liberty depends on it.
+     - Unit tests ``test_fingerprint_*`` and ``test_liberty_rule_lists_every_source``.
+   * - 46
+     - A committed ``min_period`` of nan or inf, or a negative pulse width, stopped ``ritog lib`` with a Python traceback, and widths of 0 were taken as no start at all.
+     - minor
+     - Fixed. A start that is not a positive number is refused with the characteriser's own error.
+     - Unit test ``test_garbled_prior_refused``.
+   * - 47
+     - No test held the settled starts: a pulse run from the other clock level, table runs from the clock-high state and a walk sampled 0.5 ns after its edges all passed the unit tests. The first moved ``ritog_tspc2``'s push-out at its committed width from 9.1% to 25.7%.
+     - moderate
+     - Fixed with tests of the decks' ``.ic`` lines and clock levels and of the walk's sampling, and of the walk's refusal when a state is not reached.
+     - Unit tests ``test_pulse_run_starts_from_its_settled_state``, ``test_table_run_starts_from_state_zero_with_the_clock_low`` and ``test_walk_*``.
+   * - 48
+     - The Makefile tests set every list on the command line, so dropping ``signoff/ritog.toml`` from the Liberty's sources or the time-keeping of ``extract`` passed them. Without the latter, ``make test`` characterises twice.
+     - minor
+     - Fixed. The extraction is ``ritog extract``, which keeps the time of a netlist that comes out the same. A test reads the Liberty rule from ``make -pn``. The search's two cases just inside its range are tested.
+     - Unit tests ``test_liberty_rule_lists_every_source``, ``test_extraction_*`` and ``test_shortest_period_at_the_ends_of_its_grid``.
+   * - 49
+     - The characterisation document said that every run but the divide runs starts from a settled state with a step of at most 50 ps, and that a cell without committed figures costs about as much as before. The energy check and the walk start from the start nets, the power-up run steps 100 ps, and such a cell took 5.9 and 6.4 CPU minutes against about 10.
+     - minor
+     - Fixed in ``doc/characterisation.rst``, Sections 2 and 7.
+     - None needed.
+
 The last column of each table is kept up to date as the steps of the build order land.

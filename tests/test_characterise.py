@@ -3,6 +3,7 @@
 # ==============================================================
 
 import math
+import os
 from pathlib import Path
 
 import pytest
@@ -305,6 +306,18 @@ def test_shortest_period_inside_the_search(monkeypatch, tmp_path):
         divider.shortest_period(CELL, kit.corner("typ_1p20V_25C"), tmp_path)
 
 
+def test_shortest_period_at_the_ends_of_its_grid(monkeypatch, tmp_path):
+    from ritog.characterise import divide
+    corner = kit.corner("typ_1p20V_25C")
+    bottom = math.floor(math.log(divider.RATE_LOW) / math.log(1 + divider.RATE_STEP))
+    top = math.ceil(math.log(divider.RATE_HIGH) / math.log(1 + divider.RATE_STEP))
+    for index in (bottom, top - 1):
+        limit = 1 / divider.rate_grid(3.7e9, index) * 1.0001
+        for guess in (None, 1 / 3.7e9):
+            monkeypatch.setattr(divide, "divides", fake_divides(limit))
+            assert divider.shortest_period(CELL, corner, tmp_path / f"at{index}", guess) == divider.rate_grid(3.7e9, index)
+
+
 def test_shortest_period_of_a_divider_that_never_divides(monkeypatch, tmp_path):
     from ritog.characterise import divide
     monkeypatch.setattr(divide, "divides", fake_divides(0))
@@ -335,7 +348,11 @@ def test_no_prior_without_the_file_or_the_cell(tmp_path):
                                     ("min_period : 0.27027;", ""),
                                     ('"0.0972492, 0.0972492, 0.139968"', '"0.0972492, 0.0972492"'),
                                     ("min_period : 0.27027;", "min_period : -0.27027;"),
-                                    ("cell (ritog_tff2) {", "cell (ritog_tff2) {{")])
+                                    ("cell (ritog_tff2) {", "cell (ritog_tff2) {{"),
+                                    ("min_period : 0.27027;", "min_period : nan;"),
+                                    ("min_period : 0.27027;", "min_period : inf;"),
+                                    ('"0.0972492, 0.0972492, 0.139968"', '"-0.0972492, 0.0972492, 0.139968"'),
+                                    ('"0.0972492, 0.0972492, 0.139968"', '"0, 0, 0"')])
 def test_garbled_prior_refused(tmp_path, change):
     path = tmp_path / "prior.lib"
     path.write_text(PRIOR.read_text().replace(*change))
@@ -514,3 +531,145 @@ def test_power_up_in_another_state_refused(q, qn):
 def test_power_up_without_output_refused():
     with pytest.raises(MeasureError):
         divider.settled(Waves([0.0, 1e-9], {"v(q)": [0.0, 0.0]}), VDD, 0.5e-9, "a case")
+
+
+# --------------------------------------------------------------
+# The kit's fingerprint and the extraction
+# --------------------------------------------------------------
+
+def fake_kit(root):
+    models = root / "ihp-sg13g2/libs.tech/ngspice/models"
+    models.mkdir(parents=True)
+    (models / "cornerMOSlv.lib").write_text(".lib mos_tt\n.param cjorgat=1.0\n.endl\n")
+    osdi = root / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    osdi.mkdir(parents=True)
+    (osdi / "psp103.osdi").write_bytes(b"\x7fELF")
+    return models / "cornerMOSlv.lib"
+
+
+def test_fingerprint_follows_the_models(tmp_path, monkeypatch):
+    card = fake_kit(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    first = kit.fingerprint()
+    assert first == kit.fingerprint() and "ngspice-45" in first
+    card.write_text(".lib mos_tt\n.param cjorgat=1.3\n.endl\n")
+    assert kit.fingerprint() != first
+
+
+def test_fingerprint_of_a_kit_without_models(tmp_path, monkeypatch):
+    (tmp_path / "ihp-sg13g2/libs.tech/ngspice").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.RunError):
+        kit.fingerprint()
+
+
+def fake_signoff(tmp_path, text, status=0):
+    """A signoff command whose extract writes text as the cell's netlist."""
+    script = tmp_path / "signoff"
+    script.write_text("#!/bin/sh\nmkdir -p build/extracted\n"
+                      f"printf '%s' '{text}' > build/extracted/$3.spice\nexit {status}\n")
+    script.chmod(0o755)
+    return str(script)
+
+
+def test_extraction_that_comes_out_the_same_keeps_its_time(tmp_path):
+    from ritog.characterise import library
+    netlist = tmp_path / "build/extracted/ritog_tff2.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("* same\n")
+    os.utime(netlist, (1000, 1000))
+    library.extract(["ritog_tff2"], tmp_path, command=fake_signoff(tmp_path, "* same\n"))
+    assert netlist.stat().st_mtime == 1000
+    library.extract(["ritog_tff2"], tmp_path, command=fake_signoff(tmp_path, "* other\n"))
+    assert netlist.stat().st_mtime > 1000
+
+
+@pytest.mark.parametrize("status", [1, 2])
+def test_failed_extraction_refused(tmp_path, status):
+    from ritog.characterise import library
+    with pytest.raises(divider.CharacteriseError):
+        library.extract(["ritog_tff2"], tmp_path, command=fake_signoff(tmp_path, "* netlist\n", status))
+
+
+def test_extraction_without_signoff(tmp_path):
+    from ritog.characterise import library
+    with pytest.raises(divider.CharacteriseError):
+        library.extract(["ritog_tff2"], tmp_path, command=str(tmp_path / "nokit_signoff"))
+
+
+# --------------------------------------------------------------
+# Runs from the settled states
+# --------------------------------------------------------------
+
+class Stop(Exception):
+    pass
+
+
+def captured(monkeypatch):
+    """The decks handed to ngspice, each run stopped before it starts."""
+    decks = []
+
+    def run(folder, text):
+        decks.append(text)
+        raise Stop
+
+    monkeypatch.setattr(kit, "run", run)
+    return decks
+
+
+def settled_states(cell):
+    """Levels that say which state they belong to: every inner net at clock + 0.1 state + 0.2."""
+    return {(clock, state): {net: 0.2 + clock + 0.1 * state for net in cell.nets} | {"q": 0.0 + state, "qn": 1.0 - state}
+            for clock in (0, 1) for state in (0, 1)}
+
+
+def pwl_start(text):
+    return float(text.split("vclk clk 0 pwl(")[1].split()[1])
+
+
+@pytest.mark.parametrize("kind, state, clock", [("high", 0, 0), ("high", 1, 0), ("low", 0, 1), ("low", 1, 1)])
+def test_pulse_run_starts_from_its_settled_state(monkeypatch, tmp_path, kind, state, clock):
+    cell = divider.read_cell("ritog_tff2", config=CASES / "start.toml", netlist=NETLIST)
+    decks = captured(monkeypatch)
+    with pytest.raises(Stop):
+        divider.pulse_run(cell, kit.corner("typ_1p20V_25C"), tmp_path, kind, 40e-12, state, 100e-12, settled_states(cell))
+    level = 0.2 + clock + 0.1 * state
+    assert f".ic v(xdut.ma)={level:.6g}" in decks[0] and f".ic v(q)={state:g}" in decks[0]
+    assert pwl_start(decks[0]) == pytest.approx(VDD * clock)
+
+
+def test_table_run_starts_from_state_zero_with_the_clock_low(monkeypatch, tmp_path):
+    cell = divider.read_cell("ritog_tff2", config=CASES / "start.toml", netlist=NETLIST)
+    decks = captured(monkeypatch)
+    with pytest.raises(Stop):
+        divider.table_run(cell, kit.corner("typ_1p20V_25C"), tmp_path, 1, 1, settled_states(cell))
+    assert ".ic v(xdut.ma)=0.2" in decks[0] and ".ic v(q)=0" in decks[0]
+    assert pwl_start(decks[0]) == 0
+
+
+def walk_waves(cell, folder, toggle_at=(2e-9,)):
+    """wrdata columns of a walk: every inner net rises 1 V a ns, and Q toggles at the given times."""
+    rows = []
+    for k in range(401):
+        t = k * 1e-11
+        state = sum(t >= at for at in toggle_at) % 2
+        values = [t * 1e9 for _ in cell.nets] + [VDD * state, VDD * (1 - state)]
+        rows.append(" ".join(f"{t:.6e} {value:.6e}" for value in values))
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "waves.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_walk_takes_each_state_after_its_edge(monkeypatch, tmp_path):
+    cell = divider.read_cell("ritog_tff2", config=CASES / "start.toml", netlist=NETLIST)
+    monkeypatch.setattr(kit, "run", lambda folder, text: walk_waves(cell, folder))
+    walked = divider.walk(cell, kit.corner("typ_1p20V_25C"), tmp_path)
+    assert list(walked) == [(0, 0), (1, 0), (0, 1), (1, 1)]
+    assert [levels["ma"] for levels in walked.values()] == pytest.approx([0.9, 1.9, 2.9, 3.9])
+
+
+@pytest.mark.parametrize("toggle_at", [(), (3.5e-9,), (2e-9, 3.5e-9)])
+def test_walk_that_misses_a_state_refused(monkeypatch, tmp_path, toggle_at):
+    cell = divider.read_cell("ritog_tff2", config=CASES / "start.toml", netlist=NETLIST)
+    monkeypatch.setattr(kit, "run", lambda folder, text: walk_waves(cell, folder, toggle_at))
+    with pytest.raises(MeasureError):
+        divider.walk(cell, kit.corner("typ_1p20V_25C"), tmp_path)

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ("netlist", "characteriser", "lef")
+SOURCES = ("netlist", "characteriser", "lef", "kit")
 
 
 def planned(tmp_path, times):
@@ -21,30 +21,30 @@ def planned(tmp_path, times):
             os.utime(path, (times[name], times[name]))
     done = subprocess.run(["make", "-n", "-C", str(ROOT), "liberty", f"BUILT_LIBS={files['lib']}",
                            f"NETLISTS={files['netlist']}", f"CHARACTERISER={files['characteriser']}",
-                           f"BUILT_LEF={files['lef']}", "CHARACTERISED=ritog_tff2"],
+                           f"BUILT_LEF={files['lef']}", f"KIT_STAMP={files['kit']}", "CHARACTERISED=ritog_tff2"],
                           capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr
 
 
 def test_liberty_newer_than_its_sources_is_kept(tmp_path):
-    code, plan = planned(tmp_path, {"lib": 2000, "netlist": 1999, "characteriser": 1000, "lef": 1000})
+    code, plan = planned(tmp_path, {"lib": 2000, "netlist": 1999, "characteriser": 1000, "lef": 1000, "kit": 1000})
     assert code == 0 and "ritog lib" not in plan
 
 
 @pytest.mark.parametrize("source", SOURCES)
 def test_liberty_older_than_a_source_is_made_again(tmp_path, source):
-    times = {"lib": 2000, "netlist": 1000, "characteriser": 1000, "lef": 1000} | {source: 2001}
+    times = {"lib": 2000, "netlist": 1000, "characteriser": 1000, "lef": 1000, "kit": 1000} | {source: 2001}
     code, plan = planned(tmp_path, times)
     assert code == 0 and "ritog lib" in plan
 
 
 def test_missing_liberty_is_made(tmp_path):
-    code, plan = planned(tmp_path, {"netlist": 1000, "characteriser": 1000, "lef": 1000})
+    code, plan = planned(tmp_path, {"netlist": 1000, "characteriser": 1000, "lef": 1000, "kit": 1000})
     assert code == 0 and "ritog lib" in plan
 
 
 def test_missing_netlist_stops_make(tmp_path):
-    code, plan = planned(tmp_path, {"lib": 2000, "characteriser": 1000, "lef": 1000})
+    code, plan = planned(tmp_path, {"lib": 2000, "characteriser": 1000, "lef": 1000, "kit": 1000})
     assert code != 0 and "ritog lib" not in plan
 
 
@@ -61,3 +61,19 @@ def test_unchanged_file_keeps_its_time(tmp_path):
     assert path.stat().st_mtime == 1000
     replace("MACRO b\n", path)
     assert path.stat().st_mtime > 1000 and path.read_text() == "MACRO b\n"
+
+
+# --------------------------------------------------------------
+# What the Liberty is made from
+# --------------------------------------------------------------
+
+def test_liberty_rule_lists_every_source():
+    done = subprocess.run(["make", "-pn", "-C", str(ROOT), "liberty"], capture_output=True, text=True)
+    rules = [line for line in done.stdout.splitlines() if line.startswith("build/lib/ritog_typ_1p20V_25C.lib:")]
+    assert len(rules) == 1
+    sources = set(rules[0].split(":", 1)[1].split())
+    wanted = {"signoff/ritog.toml", "signoff/ritog.limits.toml", "ritog/views/liberty.py", "ritog/slices/__init__.py",
+              "build/lef/ritog.lef", "build/kit.stamp", "build/extracted/ritog_tff2.spice",
+              "build/extracted/ritog_tspc2.spice"}
+    wanted |= {path.relative_to(ROOT).as_posix() for path in (ROOT / "ritog" / "characterise").glob("*.py")}
+    assert wanted <= sources

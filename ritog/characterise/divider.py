@@ -207,14 +207,14 @@ def toggles(cell, k):
 # Tables
 # --------------------------------------------------------------
 
-def table_run(cell, corner, folder, slew_at, load_at, start):
+def table_run(cell, corner, folder, slew_at, load_at, starts):
     """Four edges at the grid slew from the settled state 0 with the clock low, both outputs at the grid
     load: two toggles and two edges that switch no output, measured."""
     slew_value, load = SLEWS[slew_at], LOADS[load_at]
     edges = [(0.5 * HALF + HALF * k, slew_value) for k in range(4)]
     end = edges[-1][0] + HALF
     waves = simulate(cell, corner, folder, f"{cell.name} table run, slew {slew_value:.3g} s, load {load:.3g} F",
-                     edges, end, {"q": load, "qn": load}, start)
+                     edges, end, {"q": load, "qn": load}, starts[0, 0])
     vdd, found = corner.vdd, {"delay": {}, "transition": {}, "energy": {}, "clock": {True: [], False: []},
                               "charge": {True: [], False: []}}
     state = 0
@@ -547,8 +547,10 @@ def read_prior(path, name):
         period = float(clock.attributes["min_period"]) * liberty.TIME
     except (liberty.LibertyError, KeyError, ValueError, OSError) as error:
         raise CharacteriseError(f"cannot read the searches' start from {path}: {error}") from None
-    if any(len(values) != len(SLEWS) for values in width.values()) or period <= 0:
-        raise CharacteriseError(f"{path}: {name} does not give one pulse width a slew and a positive min_period")
+    if any(len(values) != len(SLEWS) for values in width.values()):
+        raise CharacteriseError(f"{path}: {name} does not give one pulse width a slew")
+    if not all(math.isfinite(value) and value > 0 for value in (period, *width["high"], *width["low"])):
+        raise CharacteriseError(f"{path}: {name} gives a min_period or a pulse width that is not a positive number")
     return Prior(period, width)
 
 
@@ -570,7 +572,7 @@ def characterise(cell, corner, folder, prior=Prior()):
     def measure(job):
         kind, item = job
         if kind == "table":
-            return table_run(cell, corner, folder / f"table_{item[0]}_{item[1]}", *item, starts[0, 0])
+            return table_run(cell, corner, folder / f"table_{item[0]}_{item[1]}", *item, starts)
         if kind == "width":
             guess = prior.width[item[0]][item[1]] if prior.width else None
             return shortest_pulse(cell, corner, folder / f"width_{item[0]}_{item[1]}", item[0], SLEWS[item[1]], starts, guess)

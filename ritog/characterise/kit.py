@@ -3,6 +3,7 @@
 # ==============================================================
 
 import dataclasses
+import hashlib
 import os
 import re
 import subprocess
@@ -98,6 +99,28 @@ def spiceinit():
         raise RunError("the kit has no compiled OSDI models")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     return "\n".join(lines + [f"osdi {path}" for path in osdi]) + "\n"
+
+
+def fingerprint():
+    """Text that changes with PDK_ROOT, the kit's model cards and compiled device models, and the ngspice
+    that runs them, since a Liberty file depends on all of them."""
+    root = pdk_root()
+    folder = root / "ihp-sg13g2/libs.tech/ngspice"
+    files = sorted(path for path in (folder / "models").rglob("*") if path.is_file())
+    files += sorted((folder / "osdi").glob("*.osdi"))
+    if not files:
+        raise RunError(f"{folder} holds no model files")
+    digest = hashlib.sha256()
+    for path in files:
+        digest.update(path.relative_to(root).as_posix().encode() + b"\0" + path.read_bytes())
+    try:
+        done = subprocess.run(["ngspice", "--version"], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise RunError("ngspice is not on PATH") from None
+    version = [line.strip("* ") for line in done.stdout.splitlines() if "ngspice-" in line]
+    if done.returncode or not version:
+        raise RunError("ngspice --version gives no version")
+    return f"PDK_ROOT {root}\nmodels {digest.hexdigest()}\nngspice {version[0]}\n"
 
 
 # --------------------------------------------------------------

@@ -3,7 +3,9 @@
 # ==============================================================
 
 import argparse
+import os
 import re
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -31,6 +33,38 @@ def areas(lef):
     return found
 
 
+def extract(cells, root=ROOT, config="signoff/ritog.toml", command="signoff"):
+    """Runs signoff extract on each cell. A netlist that comes out the same keeps its time, so that make does
+    not characterise it again."""
+    for name in cells:
+        netlist = Path(root) / "build" / "extracted" / f"{name}.spice"
+        before = netlist.read_bytes() if netlist.is_file() else None
+        stamp = netlist.stat() if before is not None else None
+        try:
+            done = subprocess.run([command, "extract", config, name], cwd=root, capture_output=True, text=True)
+        except FileNotFoundError:
+            raise divider.CharacteriseError(f"{command} is not on PATH") from None
+        if done.returncode:
+            raise divider.CharacteriseError(f"{command} extract {name} failed: {(done.stdout + done.stderr).strip()[-300:]}")
+        if not netlist.is_file():
+            raise divider.CharacteriseError(f"{command} extract {name} wrote no {netlist}")
+        if before is not None and netlist.read_bytes() == before:
+            os.utime(netlist, ns=(stamp.st_atime_ns, stamp.st_mtime_ns))
+        print(f"ritog extract: {netlist.relative_to(root)}")
+
+
+def extract_main(argv=None):
+    parser = argparse.ArgumentParser(prog="ritog extract", description="extract the characterised cells with signoff")
+    parser.add_argument("--signoff", default="signoff", help="the sign-off command")
+    args = parser.parse_args(argv)
+    try:
+        extract(DIVIDERS, command=args.signoff)
+    except (OSError, divider.CharacteriseError) as error:
+        print(f"ritog extract: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ritog lib", description="characterise the row cells into Liberty")
     parser.add_argument("--lef", default=str(ROOT / "build" / "lef" / "ritog.lef"))
@@ -42,9 +76,17 @@ def main(argv=None):
                         help="folder of earlier Liberty files whose min_period and min_pulse_width start the searches")
     parser.add_argument("--corner", action="append", help="a corner (default every one)")
     parser.add_argument("--cells", action="store_true", help="print the cells that are characterised, and stop")
+    parser.add_argument("--kit-stamp", help="write the kit's and ngspice's fingerprint to this file, and stop")
     args = parser.parse_args(argv)
     if args.cells:
         print(" ".join(DIVIDERS))
+        return 0
+    if args.kit_stamp:
+        try:
+            replace(kit.fingerprint(), args.kit_stamp)
+        except (OSError, kit.RunError) as error:
+            print(f"ritog lib: {error}", file=sys.stderr)
+            return 1
         return 0
     began = time.monotonic()
     try:

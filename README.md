@@ -18,8 +18,8 @@ The two commands of the project are given below.
 never does, so that a patched table reaches the layout. `make lib` extracts
 each divider with `signoff extract` and characterises it at both core corners
 (`doc/characterisation.rst`) where `build/lib` is missing or older than the
-netlists, the LEF, the characteriser or the sign-off configuration, and `make
-signoff` does the same first. The searches for `min_period` and
+netlists, the LEF, the characteriser, the sign-off configuration or the stamp
+of the kit's models and ngspice, and `make signoff` does the same first. The searches for `min_period` and
 `min_pulse_width` start from the committed Liberty. `make rate` runs the rate search of
 `ritog_tff2` at the typical corner and fails when its second path, 1/(tCQ +
 tsu), lies more than 1.5 times away. `ritog bench divide_tff2` and `ritog bench
