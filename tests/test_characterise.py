@@ -193,56 +193,59 @@ def grid_step():
     return (divider.LONGEST / divider.SHORTEST) ** (0.5 ** divider.WIDTH_STEPS)
 
 
-def pulses(knees, far=150e-12, runs=None):
-    """A pulse_run whose output is 10 % late exactly at the knee of its state, and later below it."""
-    def pulse_run(cell, corner, folder, kind, slew_value, state, width, starts):
-        if runs is not None:
-            runs.append((state, width))
-        return True, far * (1 + divider.PUSH_OUT * (knees[state] / width) ** 4)
-    return pulse_run
+def pulses(knees, far=150e-12, calls=None):
+    """pulse_runs whose output is 10 % late exactly at the knee of its state, and later below it."""
+    def pulse_runs(cell, corner, folder, kind, slew_value, state, widths, starts):
+        if calls is not None:
+            calls.append((state, widths))
+        return [(True, far * (1 + divider.PUSH_OUT * (knees[state] / width) ** 4)) for width in widths]
+    return pulse_runs
 
 
 def test_shortest_pulse_stops_at_the_push_out(monkeypatch, tmp_path):
-    monkeypatch.setattr(divider, "pulse_run", pulses({0: 60e-12, 1: 60e-12}))
+    monkeypatch.setattr(divider, "pulse_runs", pulses({0: 60e-12, 1: 60e-12}))
     found = divider.shortest_pulse(None, None, tmp_path, "high", 10e-12, {})
     assert 60e-12 <= found <= 60e-12 * grid_step() * 1.0001
 
 
 @pytest.mark.parametrize("knees", [{0: 60e-12, 1: 75e-12}, {0: 75e-12, 1: 60e-12}])
 def test_shortest_pulse_serves_the_later_state(monkeypatch, tmp_path, knees):
-    monkeypatch.setattr(divider, "pulse_run", pulses(knees))
+    monkeypatch.setattr(divider, "pulse_runs", pulses(knees))
     found = divider.shortest_pulse(None, None, tmp_path, "low", 40e-12, {})
     assert 75e-12 <= found <= 75e-12 * grid_step() * 1.0001
 
 
 def test_shortest_pulse_stops_where_the_toggle_is_lost(monkeypatch, tmp_path):
-    def pulse_run(cell, corner, folder, kind, slew_value, state, width, starts):
-        return (True, 150e-12) if width >= 90e-12 else (False, math.inf)
+    def pulse_runs(cell, corner, folder, kind, slew_value, state, widths, starts):
+        return [(True, 150e-12) if width >= 90e-12 else (False, math.inf) for width in widths]
 
-    monkeypatch.setattr(divider, "pulse_run", pulse_run)
+    monkeypatch.setattr(divider, "pulse_runs", pulse_runs)
     found = divider.shortest_pulse(None, None, tmp_path, "low", 10e-12, {})
     assert 90e-12 <= found <= 90e-12 * 1.03
 
 
 @pytest.mark.parametrize("guess", [None, 20e-12, 61e-12, 500e-12])
 def test_shortest_pulse_does_not_depend_on_its_start(monkeypatch, tmp_path, guess):
-    monkeypatch.setattr(divider, "pulse_run", pulses({0: 60e-12, 1: 70e-12}))
+    monkeypatch.setattr(divider, "pulse_runs", pulses({0: 60e-12, 1: 70e-12}))
     unguided = divider.shortest_pulse(None, None, tmp_path / "plain", "high", 10e-12, {})
     assert divider.shortest_pulse(None, None, tmp_path / "guided", "high", 10e-12, {}, guess) == unguided
 
 
-def test_shortest_pulse_from_its_own_figure_takes_few_runs(monkeypatch, tmp_path):
-    monkeypatch.setattr(divider, "pulse_run", pulses({0: 60e-12, 1: 70e-12}))
+@pytest.mark.parametrize("knees", [{0: 60e-12, 1: 70e-12}, {0: 70e-12, 1: 60e-12}])
+def test_shortest_pulse_from_its_own_figure_takes_one_process_a_state(monkeypatch, tmp_path, knees):
+    monkeypatch.setattr(divider, "pulse_runs", pulses(knees))
     found = divider.shortest_pulse(None, None, tmp_path / "first", "high", 10e-12, {})
-    runs = []
-    monkeypatch.setattr(divider, "pulse_run", pulses({0: 60e-12, 1: 70e-12}, runs=runs))
+    calls = []
+    monkeypatch.setattr(divider, "pulse_runs", pulses(knees, calls=calls))
     assert divider.shortest_pulse(None, None, tmp_path / "again", "high", 10e-12, {}, found) == found
-    # two long pulses, both states at the figure, and the one step below it
-    assert len(runs) <= 6
+    # a long pulse, the figure and the grid point below it, for each state
+    assert [state for state, _ in calls] == [0, 1]
+    assert all(len(widths) == 3 and widths[0] == divider.LONGEST for _, widths in calls)
+    assert calls[0][1][1] == pytest.approx(found)
 
 
 def test_shortest_pulse_refuses_a_cell_that_never_toggles(monkeypatch, tmp_path):
-    monkeypatch.setattr(divider, "pulse_run", lambda *arguments: (False, math.inf))
+    monkeypatch.setattr(divider, "pulse_runs", lambda *arguments: [(False, math.inf)] * len(arguments[6]))
     cell = divider.Cell("ritog_tff2", tmp_path / "ritog_tff2.spice", (), (), ())
     with pytest.raises(MeasureError):
         divider.shortest_pulse(cell, None, tmp_path, "high", 10e-12, {})
@@ -632,7 +635,7 @@ def test_pulse_run_starts_from_its_settled_state(monkeypatch, tmp_path, kind, st
     cell = divider.read_cell("ritog_tff2", config=CASES / "start.toml", netlist=NETLIST)
     decks = captured(monkeypatch)
     with pytest.raises(Stop):
-        divider.pulse_run(cell, kit.corner("typ_1p20V_25C"), tmp_path, kind, 40e-12, state, 100e-12, settled_states(cell))
+        divider.pulse_runs(cell, kit.corner("typ_1p20V_25C"), tmp_path, kind, 40e-12, state, [100e-12], settled_states(cell))
     level = 0.2 + clock + 0.1 * state
     assert f".ic v(xdut.ma)={level:.6g}" in decks[0] and f".ic v(q)={state:g}" in decks[0]
     assert pwl_start(decks[0]) == pytest.approx(VDD * clock)
@@ -642,9 +645,29 @@ def test_table_run_starts_from_state_zero_with_the_clock_low(monkeypatch, tmp_pa
     cell = divider.read_cell("ritog_tff2", config=CASES / "start.toml", netlist=NETLIST)
     decks = captured(monkeypatch)
     with pytest.raises(Stop):
-        divider.table_run(cell, kit.corner("typ_1p20V_25C"), tmp_path, 1, 1, settled_states(cell))
+        divider.table_runs(cell, kit.corner("typ_1p20V_25C"), tmp_path, 1, settled_states(cell))
     assert ".ic v(xdut.ma)=0.2" in decks[0] and ".ic v(q)=0" in decks[0]
     assert pwl_start(decks[0]) == 0
+
+
+def test_table_runs_alter_the_loads_in_turn(monkeypatch, tmp_path):
+    cell = divider.read_cell("ritog_tff2", config=CASES / "start.toml", netlist=NETLIST)
+    decks = captured(monkeypatch)
+    with pytest.raises(Stop):
+        divider.table_runs(cell, kit.corner("typ_1p20V_25C"), tmp_path, 0, settled_states(cell))
+    assert "cq q 0 1e-15" in decks[0]
+    assert decks[0].index("alter cq = 4e-15") < decks[0].index("wrdata waves1.txt")
+    assert decks[0].index("alter cqn = 1e-14") < decks[0].index("wrdata waves2.txt")
+
+
+def test_later_runs_alter_the_clock(monkeypatch, tmp_path):
+    cell = divider.read_cell("ritog_tff2", config=CASES / "start.toml", netlist=NETLIST)
+    text = divider.deck(cell, kit.corner("typ_1p20V_25C"), "case", [(1e-9, 40e-12)], 2e-9, {"q": 1e-15}, ("v(q)",),
+                        more=[([(0.5e-9, 40e-12)], 1e-9, {"q": 4e-15})])
+    assert "alter @vclk[pwl] = [ 0 0 " in text and "tran 5e-11 1e-09 0 5e-11" in text
+    with pytest.raises(divider.CharacteriseError):
+        divider.deck(cell, kit.corner("typ_1p20V_25C"), "case", [(1e-9, 40e-12)], 2e-9, {"q": 1e-15}, ("v(q)",),
+                     more=[([(0.5e-9, 40e-12)], 1e-9, {"qn": 4e-15})])
 
 
 def walk_waves(cell, folder, toggle_at=(2e-9,)):

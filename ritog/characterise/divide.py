@@ -235,8 +235,10 @@ def setup_run(setting, folder, length, data_length, state, lead):
 def setup_time(setting, folder, length, data_length, state):
     """The least lead, between SETUP_SHORTEST and SETUP_LONGEST, at which the clock-to-Q delay stays within
     divider.PUSH_OUT of a long lead's."""
-    return divider.least([lambda lead, where: setup_run(setting, where, length, data_length, state, lead)], folder,
-                         SETUP_SHORTEST, SETUP_LONGEST, SETUP_STEPS, None,
+    def runs(leads, where):
+        return [setup_run(setting, Path(where) / f"lead_{k}", length, data_length, state, lead) for k, lead in enumerate(leads)]
+
+    return divider.least([runs], folder, SETUP_SHORTEST, SETUP_LONGEST, SETUP_STEPS, None,
                          lambda: f"the master does not take data set up {SETUP_LONGEST:.3g} s ahead ({folder})")
 
 

@@ -155,9 +155,10 @@ def ramps(vdd, edges, end, high=False):
     return [(t, vdd * level(t)) for t in times]
 
 
-def deck(cell, corner, title, edges, end, loads, probes, start=None, high=False):
+def deck(cell, corner, title, edges, end, loads, probes, start=None, high=False, more=()):
     """start: {net: volts} of a settled state, every inner net and Q and QN, with the clock at its level
-    (high or low); without it the start nets of state 0 are set and the clock starts low."""
+    (high or low); without it the start nets of state 0 are set and the clock starts low. more: further
+    runs of the same circuit from the same start, [(edges, end, loads)], written to waves1.txt and on."""
     nodes = " ".join(port.lower() for port in cell.ports)
     points = " ".join(f"{t:.12g} {v:.6g}" for t, v in clock(corner.vdd, edges, end, high))
     if start is None:
@@ -165,7 +166,16 @@ def deck(cell, corner, title, edges, end, loads, probes, start=None, high=False)
     else:
         started = [f"v(xdut.{net})={start[net]:.6g}" for net in cell.nets] + [f"v({pin})={start[pin]:.6g}"
                                                                               for pin in ("q", "qn")]
-    step = STEP
+    control = [f"tran {STEP:.6g} {end:.12g} 0 {STEP:.6g}", f"wrdata waves.txt {' '.join(probes)}"]
+
+    # One run's circuit serves the next: only the clock and the loads change, so the models are read once
+    for k, (later_edges, later_end, later_loads) in enumerate(more, 1):
+        if set(later_loads) != set(loads):
+            raise CharacteriseError("a later run loads other pins than the first")
+        later = " ".join(f"{t:.12g} {v:.6g}" for t, v in clock(corner.vdd, later_edges, later_end, high))
+        control += [f"alter @vclk[pwl] = [ {later} ]"]
+        control += [f"alter c{pin} = {load:.6g}" for pin, load in later_loads.items()]
+        control += [f"tran {STEP:.6g} {later_end:.12g} 0 {STEP:.6g}", f"wrdata waves{k}.txt {' '.join(probes)}"]
     return "\n".join([
         f"* {title}",
         kit.header(corner).rstrip(),
@@ -178,8 +188,7 @@ def deck(cell, corner, title, edges, end, loads, probes, start=None, high=False)
         *(f".ic {level}" for level in started),
         OPTIONS,
         ".control",
-        f"tran {step:.6g} {end:.12g} 0 {step:.6g}",
-        f"wrdata waves.txt {' '.join(probes)}",
+        *control,
         "quit",
         ".endc",
         ".end",
@@ -190,9 +199,15 @@ PROBES = ("v(clk)", "v(q)", "v(qn)", "i(vvdd)", "i(vclk)")
 
 
 def simulate(cell, corner, folder, title, edges, end, loads, start=None, high=False):
-    text = deck(cell, corner, title, edges, end, loads, PROBES, start, high)
-    kit.run(folder, text)
-    return Waves.read(Path(folder) / "waves.txt", PROBES, end)
+    return simulate_each(cell, corner, folder, title, [(edges, end, loads)], start, high)[0]
+
+
+def simulate_each(cell, corner, folder, title, runs, start=None, high=False):
+    """[Waves] of each run [(edges, end, loads)], all in one ngspice process from the same start."""
+    (edges, end, loads), *more = runs
+    kit.run(folder, deck(cell, corner, title, edges, end, loads, PROBES, start, high, more))
+    names = ["waves.txt"] + [f"waves{k}.txt" for k in range(1, len(runs))]
+    return [Waves.read(Path(folder) / name, PROBES, finish) for name, (_, finish, _) in zip(names, runs)]
 
 
 def rising(k):
@@ -207,14 +222,19 @@ def toggles(cell, k):
 # Tables
 # --------------------------------------------------------------
 
-def table_run(cell, corner, folder, slew_at, load_at, starts):
-    """Four edges at the grid slew from the settled state 0 with the clock low, both outputs at the grid
-    load: two toggles and two edges that switch no output, measured."""
-    slew_value, load = SLEWS[slew_at], LOADS[load_at]
+def table_runs(cell, corner, folder, slew_at, starts):
+    """Four edges at the grid slew from the settled state 0 with the clock low, both outputs at each grid
+    load in turn: two toggles and two edges that switch no output, measured. [figures of each load]."""
+    slew_value = SLEWS[slew_at]
     edges = [(0.5 * HALF + HALF * k, slew_value) for k in range(4)]
     end = edges[-1][0] + HALF
-    waves = simulate(cell, corner, folder, f"{cell.name} table run, slew {slew_value:.3g} s, load {load:.3g} F",
-                     edges, end, {"q": load, "qn": load}, starts[0, 0])
+    runs = [(edges, end, {"q": load, "qn": load}) for load in LOADS]
+    waves = simulate_each(cell, corner, folder, f"{cell.name} table runs, slew {slew_value:.3g} s, every load",
+                          runs, starts[0, 0])
+    return [table_figures(cell, corner, each, edges, load, folder) for each, load in zip(waves, LOADS)]
+
+
+def table_figures(cell, corner, waves, edges, load, folder):
     vdd, found = corner.vdd, {"delay": {}, "transition": {}, "energy": {}, "clock": {True: [], False: []},
                               "charge": {True: [], False: []}}
     state = 0
@@ -361,29 +381,30 @@ def read_value(log, name):
 # Pulse width
 # --------------------------------------------------------------
 
-def pulse_run(cell, corner, folder, kind, slew_value, state, width, starts):
-    """(whether the outputs toggle and end right, the clock-to-Q delay) for one pulse from the settled state,
-    with the clock resting low before a high pulse and high before a low one."""
+def pulse_runs(cell, corner, folder, kind, slew_value, state, widths, starts):
+    """[(whether the outputs toggle and end right, the clock-to-Q delay)] for one pulse of each width from
+    the settled state, with the clock resting low before a high pulse and high before a low one. The
+    pulses are runs of one ngspice process."""
     high = kind == "high"
     first = SETTLED + ramp(slew_value)
-    edges = [(first, slew_value), (first + width, slew_value)]
-    end = first + width + HALF
-    waves = simulate(cell, corner, folder, f"{cell.name} {kind} pulse of {width:.4g} s from state {state}",
-                     edges, end, {"q": LOADS[0], "qn": LOADS[0]}, starts[int(not high), state], not high)
-    reference = first if high == (cell.active == "rise") else first + width
-    wanted = 1 - state
-    final = waves.at("v(q)", end)
-    ends_right = abs(final - corner.vdd * wanted) < 0.1 * corner.vdd
-    crossings = waves.crossings("v(q)", corner.vdd / 2, wanted == 1, first - 0.1 * HALF, end)
-    if not ends_right or not crossings:
-        return False, math.inf
-    return True, crossings[-1] - reference
+    runs = [([(first, slew_value), (first + width, slew_value)], first + width + HALF, {"q": LOADS[0], "qn": LOADS[0]})
+            for width in widths]
+    title = f"{cell.name} {kind} pulses of {', '.join(f'{width:.4g}' for width in widths)} s from state {state}"
+    waves = simulate_each(cell, corner, folder, title, runs, starts[int(not high), state], not high)
+    found = []
+    for each, width, (_, end, _) in zip(waves, widths, runs):
+        reference = first if high == (cell.active == "rise") else first + width
+        wanted = 1 - state
+        ends_right = abs(each.at("v(q)", end) - corner.vdd * wanted) < 0.1 * corner.vdd
+        crossings = each.crossings("v(q)", corner.vdd / 2, wanted == 1, first - 0.1 * HALF, end)
+        found.append((True, crossings[-1] - reference) if ends_right and crossings else (False, math.inf))
+    return found
 
 
 def shortest_pulse(cell, corner, folder, kind, slew_value, starts, guess=None):
     """The shortest pulse on the grid between SHORTEST and LONGEST that toggles the outputs from both states,
     each within PUSH_OUT of a long pulse's delay from that state. guess: a width to start from."""
-    runs = [lambda width, where, state=state: pulse_run(cell, corner, where, kind, slew_value, state, width, starts)
+    runs = [lambda widths, where, state=state: pulse_runs(cell, corner, where, kind, slew_value, state, widths, starts)
             for state in (0, 1)]
     return least(runs, folder, SHORTEST, LONGEST, WIDTH_STEPS, guess,
                  lambda: f"a {kind} pulse of {LONGEST:.3g} s does not toggle {cell.name} ({folder})")
@@ -391,29 +412,38 @@ def shortest_pulse(cell, corner, folder, kind, slew_value, starts, guess=None):
 
 def least(runs, folder, shortest, longest, steps, guess, refused):
     """The least time on a grid of 2 ** steps logarithmic steps from shortest to longest at which every
-    run(time, folder) gives (True, a delay within PUSH_OUT of its own delay at longest). The grid's points
-    are those of a bisection in steps steps. refused() words the error where a run fails at longest."""
-    far = []
-    for k, run in enumerate(runs):
-        works, late = run(longest, Path(folder) / f"long_{k}")
-        if not works:
-            raise MeasureError(refused())
-        far.append(late)
+    run gives (True, a delay within PUSH_OUT of its own delay at longest). The grid's points are those of
+    a bisection in steps steps. run(times, folder) gives [(works, delay)] of each time. refused() words
+    the error where a run fails at longest.
+
+    With a guess, each run's first call takes longest, the guess and the grid point below it together,
+    which is all that a search needs where the guess still holds."""
     top = 2 ** steps
 
     def point(index):
         return shortest * (longest / shortest) ** (index / top)
 
+    start = None
+    if guess:
+        start = top * math.log(guess / shortest) / math.log(longest / shortest) - 1
+    ahead = []
+    if start is not None:
+        ahead = sorted({min(max(round(start) + 1, 1), top - 1), min(max(round(start), 1), top - 1)}, reverse=True)
+    far, known = [], {}
+    for k, run in enumerate(runs):
+        (works, late), *rest = run([longest] + [point(index) for index in ahead], Path(folder) / f"first_{k}")
+        if not works:
+            raise MeasureError(refused())
+        far.append(late)
+        known |= {(k, index): result for index, result in zip(ahead, rest)}
+
     def fails(index):
         for k, run in enumerate(runs):
-            works, late = run(point(index), Path(folder) / f"run_{k}_at_{index}")
+            works, late = known.get((k, index)) or run([point(index)], Path(folder) / f"run_{k}_at_{index}")[0]
             if not works or late > far[k] * (1 + PUSH_OUT):
                 return True
         return False
 
-    start = None
-    if guess:
-        start = top * math.log(guess / shortest) / math.log(longest / shortest) - 1
     return point(search.edge(search.remembered(fails), 0, top, start) + 1)
 
 
@@ -559,9 +589,8 @@ def characterise(cell, corner, folder, prior=Prior()):
     before = kit.cpu_seconds()
     starts = walk(cell, corner, folder / "walk")
     walked = kit.cpu_seconds() - before
-    grid = [(s, c) for s in range(len(SLEWS)) for c in range(len(LOADS))]
     widths = [(kind, s) for kind in ("high", "low") for s in range(len(SLEWS))]
-    jobs = [("period", None)] + [("width", item) for item in widths] + [("table", point) for point in grid]
+    jobs = [("period", None)] + [("width", item) for item in widths] + [("table", s) for s in range(len(SLEWS))]
     jobs += [("check", None), ("leakage", None), ("power-up", None)]
 
     def work(job):
@@ -572,7 +601,7 @@ def characterise(cell, corner, folder, prior=Prior()):
     def measure(job):
         kind, item = job
         if kind == "table":
-            return table_run(cell, corner, folder / f"table_{item[0]}_{item[1]}", *item, starts)
+            return table_runs(cell, corner, folder / f"table_{item}", item, starts)
         if kind == "width":
             guess = prior.width[item[0]][item[1]] if prior.width else None
             return shortest_pulse(cell, corner, folder / f"width_{item[0]}_{item[1]}", item[0], SLEWS[item[1]], starts, guess)
@@ -586,6 +615,8 @@ def characterise(cell, corner, folder, prior=Prior()):
 
     done = pool.each(work, jobs)
     results = {job: result for job, (result, _) in zip(jobs, done)}
+    for s in range(len(SLEWS)):
+        results |= {("table", (s, c)): found for c, found in enumerate(results.pop(("table", s)))}
     figures = Figures()
     figures.cpu["walk"] = walked
     for (kind, _), (_, seconds) in zip(jobs, done):
