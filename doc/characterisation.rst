@@ -72,14 +72,15 @@ for the power-up run.
      - the settled levels of the four states (clock low or high, state 0
        or 1), from which the other runs start
    * - Table
-     - 9, one a grid point
+     - 9, one a grid point, in 3 processes (one a slew, its loads in turn)
      - four clock edges 1 ns apart at the grid slew from state 0 with the
        clock low, both outputs at the grid load
      - delay and slew of Q and QN, rise and fall; internal energy; clock
        energy; pin capacitance
    * - Pulse width
-     - 6 searches (high and low at each slew), each with one long pulse from
-       each state and about three short ones
+     - 6 searches (high and low at each slew), each starting with one
+       process a state that runs a 1 ns pulse, the committed width and the
+       grid width below it; a search that must go on runs a pulse a process
      - one high or one low clock pulse from the settled state, clock resting
        low before a high pulse and high before a low one
      - ``min_pulse_width``, high and low
@@ -101,12 +102,18 @@ for the power-up run.
      - the divide bench of Section 5 at 50% edges and 10 fF, from power-up
      - ``min_period``
 
+Runs that share a circuit and a start share one ngspice process, which
+changes only the clock source and the loads between them (``alter``), so the
+kit's models are read once. The Liberty files of both corners made this way
+at commit a5ed4ba hold the same figures as those of ``make refresh`` at commit
+3ca2967, which ran one process a run.
+
 Both searches run on fixed grids and start from the figure that the committed
 Liberty file of the corner gives for the cell (``ritog lib --prior``). Each
 steps out from that figure by strides that double until it holds a passing and
 a failing point next to each other, and then bisects. When the figure is still
-right, the search costs two runs for ``min_period`` and three or four for a
-pulse width. Where pass and fail change only once along the grid, as the
+right, the search costs two runs for ``min_period`` and six pulses in two
+processes for a pulse width. Where pass and fail change only once along the grid, as the
 searches take them to, the result is the same grid point from any start. A
 cell that the committed files do not hold is searched from the specification's
 rate and from the middle of the pulse-width grid. A committed file that cannot
@@ -380,11 +387,11 @@ typical and 447.97 ps slow for ``ritog_tff2``, and 161.50 ps typical and
 ==========
 
 ``ritog lib`` prints the CPU time of its ngspice runs by kind of run, from the
-resource use of each run. The table below gives the sum over both dividers and
-both corners of two runs on 2 cores (``taskset -c 0,1``) of this machine. The
-first is ``ritog lib`` at commit 73dda95, the last with the bisections and the
-walked starts of every run, and the second is the ``make test`` of ``.ci/run``
-on a fresh clone at commit 1c26dd1.
+resource use of each process. The table below gives the sum over both dividers
+and both corners of two runs on 2 cores (``taskset -c 0,1``) of this machine.
+The first is ``ritog lib`` at commit 73dda95, the last with the bisections and
+the walked starts of every run, and the second is the ``make test`` of
+``.ci/run`` on a fresh clone at commit a5ed4ba.
 
 .. list-table::
    :header-rows: 1
@@ -394,42 +401,43 @@ on a fresh clone at commit 1c26dd1.
      - CPU time after (s)
    * - Walk
      - in leakage
-     - 5.7
+     - 5.4
    * - Table
      - 82.0
-     - 54.3
+     - 58.2
    * - Pulse width
      - 595.5
-     - 115.5
+     - 109.7
    * - Shortest period
      - 397.6
-     - 64.3
+     - 77.4
    * - Leakage
      - 18.3
-     - 10.6
+     - 13.7
    * - Energy check
      - 26.6
-     - 21.9
+     - 27.6
    * - Power-up
      - 85.7
-     - 3.3
+     - 4.7
    * - All ngspice runs
      - 1205.4
-     - 275.8
+     - 296.7
    * - ``ritog lib``, wall time on 2 cores
      - 646
-     - 147
+     - 154
 
-The cost of a cell for both corners fell from 10.1 to 2.45 CPU minutes,
-counted as twice the wall time of the 2-core run. Most of the gain is in the
-searches, which now take two divide runs for ``min_period`` and five pulse
-runs for each pulse width where the committed figures still hold. A cell
-without committed figures costs more. A run of ``ritog lib`` with an empty
-``--prior`` folder at commit 0b64762 on 2 cores took 5.9 CPU minutes for
-``ritog_tff2`` and 6.4 for ``ritog_tspc2``, so a new cell should be refreshed
-once it is drawn. Each ngspice run spends about 0.3 s
-reading the kit's models, and the 182 runs of the second run lost about 20% of
-its cost that way.
+The cost of a cell for both corners fell from 10.1 to 2.6 CPU minutes,
+counted as twice the wall time of the 2-core run. ``ritog_tff2`` is the
+dearer of the two, at 2.6 CPU minutes of ngspice time against 2.3 for
+``ritog_tspc2``. Most of the gain is in the searches, which now take two divide
+runs for ``min_period`` and two processes for each pulse width where the
+committed figures still hold. A cell without committed figures costs more. A
+run of ``ritog lib`` with an empty ``--prior`` folder at commit 0b64762 on 2
+cores took 5.9 CPU minutes for ``ritog_tff2`` and 6.4 for ``ritog_tspc2``, so
+a new cell should be refreshed once it is drawn. Each ngspice process spends
+about 0.55 s reading the kit's models and expanding the cell, and the second
+run made 200 runs in 86 processes.
 
 8 Verilog model
 ===============
