@@ -315,10 +315,10 @@ def test_shortest_period_at_the_ends_of_its_grid(monkeypatch, tmp_path):
     bottom = math.floor(math.log(divider.RATE_LOW) / math.log(1 + divider.RATE_STEP))
     top = math.ceil(math.log(divider.RATE_HIGH) / math.log(1 + divider.RATE_STEP))
     for index in (bottom, top - 1):
-        limit = 1 / divider.rate_grid(3.7e9, index) * 1.0001
+        limit = 1 / divider.grid_period(3.7e9, index) * 1.0001
         for guess in (None, 1 / 3.7e9):
             monkeypatch.setattr(divide, "divides", fake_divides(limit))
-            assert divider.shortest_period(CELL, corner, tmp_path / f"at{index}", guess) == divider.rate_grid(3.7e9, index)
+            assert divider.shortest_period(CELL, corner, tmp_path / f"at{index}", guess) == divider.grid_period(3.7e9, index)
 
 
 def test_shortest_period_of_a_divider_that_never_divides(monkeypatch, tmp_path):

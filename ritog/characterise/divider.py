@@ -428,7 +428,7 @@ def least(runs, folder, shortest, longest, steps, guess, refused):
         start = top * math.log(guess / shortest) / math.log(longest / shortest) - 1
     ahead = []
     if start is not None:
-        ahead = sorted({min(max(round(start) + 1, 1), top - 1), min(max(round(start), 1), top - 1)}, reverse=True)
+        ahead = sorted({search.first(round(start) + 1, 0, top), search.first(start, 0, top)}, reverse=True)
     far, known = [], {}
     for k, run in enumerate(runs):
         (works, late), *rest = run([longest] + [point(index) for index in ahead], Path(folder) / f"first_{k}")
@@ -456,7 +456,7 @@ def longer(first, second):
 # Shortest period
 # --------------------------------------------------------------
 
-def rate_grid(specified, index):
+def grid_period(specified, index):
     """The period at a grid index, rounded to the six digits that Liberty carries."""
     return float(f"{1e9 / (specified * (1 + RATE_STEP) ** index):.6g}") * 1e-9
 
@@ -476,18 +476,18 @@ def shortest_period(cell, corner, folder, guess=None):
 
     @search.remembered
     def works(index):
-        period = rate_grid(specified, index)
+        period = grid_period(specified, index)
         return divide.divides(setting, Path(folder) / f"at_{index}", 1 / period, slowest)[0]
 
     start = 0 if not guess else math.log(1 / (guess * specified)) / math.log(1 + RATE_STEP)
     found = search.edge(works, bottom, top, start)
     if found == bottom and not works(bottom):
-        raise MeasureError(f"{cell.name} at {corner.name} fails at {1e-9 / rate_grid(specified, bottom):.4g} GHz, "
+        raise MeasureError(f"{cell.name} at {corner.name} fails at {1e-9 / grid_period(specified, bottom):.4g} GHz, "
                            "the bottom of the search")
     if found == top - 1 and works(top):
-        raise MeasureError(f"{cell.name} at {corner.name} divides at {1e-9 / rate_grid(specified, top):.4g} GHz, "
+        raise MeasureError(f"{cell.name} at {corner.name} divides at {1e-9 / grid_period(specified, top):.4g} GHz, "
                            "the top of the search")
-    return rate_grid(specified, found)
+    return grid_period(specified, found)
 
 
 # --------------------------------------------------------------

@@ -11,7 +11,7 @@ def edge(test, low, high, guess=None):
     so that a guess next to the change costs two runs. Without a guess it bisects from the ends. On a
     test of that shape the answer does not depend on the guess."""
     if guess is not None and high - low > 1:
-        at = min(max(round(guess), low + 1), high - 1)
+        at = first(guess, low, high)
         stride = 1
         if test(at):
             low = at
@@ -36,6 +36,11 @@ def edge(test, low, high, guess=None):
         else:
             high = middle
     return low
+
+
+def first(guess, low, high):
+    """The index that edge tests first from guess, inside (low, high)."""
+    return min(max(round(guess), low + 1), high - 1)
 
 
 def remembered(test):
