@@ -193,7 +193,10 @@ input periods within 1%, and stay above 90% of VDD from 0.1 to 0.4 of it and
 below 10% from 0.6 to 0.9. Both outputs are judged. Under ``signoff`` the
 bench reads ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST`` and the corner's
 ``rate_tff2``, ``slew`` and ``from_state``, and prints ``divides = 1`` or
-``divides = 0``.
+``divides = 0``. Where both outputs rise often enough to be judged, it also
+prints ``high_level``, the least level of Q or QN in a high window, and
+``low_level``, the greatest in a low window, as shares of VDD. They give the
+margin to the 90% and 10% bounds.
 
 ``ritog rate`` finds the maximum toggle rate from power-up by bisection in 7
 logarithmic steps between half and three times the specification's rate, so

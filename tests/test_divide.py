@@ -122,6 +122,46 @@ def test_slow_edges_miss_the_windows():
     assert not judged(output(toggles(), END, edge=0.26 * 2 * PERIOD))[0]
 
 
+# --------------------------------------------------------------
+# Levels in the windows
+# --------------------------------------------------------------
+
+def levels(waves):
+    return divide.levels(waves, "q", VDD, PERIOD, FIRST)
+
+
+def test_levels_of_a_clean_output():
+    high, low = levels(output(toggles(), END))
+    assert high == pytest.approx(1.0) and low == pytest.approx(0.0)
+
+
+def test_levels_take_the_lowest_dip_of_the_judged_periods():
+    edges = toggles()
+    high, low = levels(output(edges, END, dip=(high_part(edges), 0.93 * VDD)))
+    assert high == pytest.approx(0.93, abs=1e-6) and low == pytest.approx(0.0)
+    high, low = levels(output(edges, END, dip=(high_part(edges) + PERIOD, 0.07 * VDD)))
+    assert high == pytest.approx(1.0) and low == pytest.approx(0.07, abs=1e-6)
+
+
+def test_levels_of_too_short_a_run_are_none():
+    assert levels(output(toggles(count=20), FIRST + 20 * PERIOD)) is None
+
+
+@pytest.mark.parametrize("found", [[(0.95, 0.02), (0.91, 0.08)], [(0.91, 0.08), (0.95, 0.02)]])
+def test_worst_levels_in_both_orders(found):
+    assert divide.worst_levels(found) == (0.91, 0.08)
+
+
+def test_worst_levels_pair_the_least_high_with_the_greatest_low():
+    assert divide.worst_levels([(0.91, 0.02), (0.95, 0.08)]) == (0.91, 0.08)
+    assert divide.worst_levels([(0.95, 0.08), (0.91, 0.02)]) == (0.91, 0.08)
+
+
+@pytest.mark.parametrize("found", [[], [(0.95, 0.02), None], [None, (0.95, 0.02)]])
+def test_worst_levels_need_every_output(found):
+    assert divide.worst_levels(found) is None
+
+
 def test_missing_run_output_is_an_error(monkeypatch, tmp_path):
     monkeypatch.setattr(kit, "run", lambda folder, text: "")
     cell = divider.read_cell("ritog_tff2", config=CASES / "start.toml", netlist=CASES / "ritog_tff2.spice")

@@ -113,7 +113,9 @@ def bench_main(argv=None):
             rate = args.rate or corner.param(f"rate_{kind}")
             share = args.slew if args.slew is not None else divide.DEFAULT_SLEW
             state = state_of(args.from_state)
-        ok, why = divide.divides(setting, folder, rate, share, state)
+        waves, first = divide.divide_run(setting, folder, rate, share, state)
+        ok, why = divide.judge_both(waves, setting.vdd, 1 / rate, first)
+        found = {name: divide.levels(waves, name, setting.vdd, 1 / rate, first) for name in ("v(q)", "v(qn)")}
     except FAILURES as error:
         print(f"ritog bench: {error}", file=sys.stderr)
         return 1
@@ -121,6 +123,16 @@ def bench_main(argv=None):
     print(f"ritog bench: {name} at {rate / 1e9:.4g} GHz, edge {share:g} of the period, from {start}: "
           + ("divides" if ok else f"fails, {why}"))
     print(f"divides = {int(ok)}")
+
+    # Levels in the windows, printed only where both outputs have them
+    worst = divide.worst_levels(list(found.values()))
+    if worst is None:
+        print("ritog bench: an output rises too few times to give its levels")
+        return 0
+    print("ritog bench: " + ", ".join(f"{net[2:-1].upper()} {high:.3f} high, {low:.3f} low"
+                                      for net, (high, low) in found.items()) + " (shares of VDD)")
+    print(f"high_level = {worst[0]:.4f}")
+    print(f"low_level = {worst[1]:.4f}")
     return 0
 
 

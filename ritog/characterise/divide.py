@@ -109,19 +109,50 @@ def divide_deck(setting, period, share, state, loads, title, probes=("v(clk)", "
     return "\n".join(lines), first, end
 
 
-def divides(setting, folder, rate, share=DEFAULT_SLEW, state=None, load=STATED_LOAD):
-    """(whether both outputs divide correctly at rate, why not)."""
-    period = 1 / rate
+def levels(waves, name, vdd, period, first_edge, divide=2):
+    """(least level in the high windows, greatest level in the low windows) over the judged output periods,
+    as shares of vdd, or None where the output rises too few times to have them."""
+    wanted = divide * period
+    rises = waves.crossings(name, vdd / 2, True, first_edge + SETTLE * wanted)
+    if len(rises) < JUDGED + 1:
+        return None
+    highs, lows = [], []
+    for start, end in zip(rises[:JUDGED], rises[1:JUDGED + 1]):
+        length = end - start
+        highs.append(extreme(waves, name, start + HIGH_WINDOW[0] * length, start + HIGH_WINDOW[1] * length, min))
+        lows.append(extreme(waves, name, start + LOW_WINDOW[0] * length, start + LOW_WINDOW[1] * length, max))
+    return min(highs) / vdd, max(lows) / vdd
+
+
+def worst_levels(found):
+    """(least high level, greatest low level) over several outputs' levels, or None where one lacks them."""
+    if not found or not all(found):
+        return None
+    return min(high for high, low in found), max(low for high, low in found)
+
+
+def divide_run(setting, folder, rate, share=DEFAULT_SLEW, state=None, load=STATED_LOAD):
+    """(waves of CLK, Q and QN, first clock edge) of one divide run with load on both outputs."""
     start = "power-up" if state is None else f"state {state}"
-    text, first, end = divide_deck(setting, period, share, state, {"q": load, "qn": load},
+    text, first, end = divide_deck(setting, 1 / rate, share, state, {"q": load, "qn": load},
                                    f"{setting.cell.name} divide run at {rate / 1e9:.4g} GHz, edge {share:g} of the period, from {start}")
     kit.run(folder, text)
-    waves = Waves.read(Path(folder) / "waves.txt", ("v(clk)", "v(q)", "v(qn)"), end)
+    return Waves.read(Path(folder) / "waves.txt", ("v(clk)", "v(q)", "v(qn)"), end), first
+
+
+def judge_both(waves, vdd, period, first):
+    """(whether Q and QN both divide, why not)."""
     for name in ("v(q)", "v(qn)"):
-        ok, why = judge(waves, name, setting.vdd, period, first)
+        ok, why = judge(waves, name, vdd, period, first)
         if not ok:
             return False, why
     return True, ""
+
+
+def divides(setting, folder, rate, share=DEFAULT_SLEW, state=None, load=STATED_LOAD):
+    """(whether both outputs divide correctly at rate, why not)."""
+    waves, first = divide_run(setting, folder, rate, share, state, load)
+    return judge_both(waves, setting.vdd, 1 / rate, first)
 
 
 # --------------------------------------------------------------
