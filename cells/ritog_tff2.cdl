@@ -1,7 +1,8 @@
 * ritog_tff2.cdl  Static CMOS master-slave toggle divider
 * ==============================================================
 * Negative-edge: the master is transparent while CLK is high, Q changes
-* on the falling edge. D, an inverter of the slave's S2, feeds the master.
+* on the falling edge. D, an inverter of the slave's S2, feeds the master,
+* and Q and QN are buffered from S2 through S3 and S4.
 * The clock buffer drives four copies, each for the gates in one lane.
 
 .SUBCKT ritog_tff2 CLK Q QN VDD VSS
@@ -42,12 +43,16 @@ MN_FB D S2 VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=2
 MP_FB D S2 VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=2
 
 * well and substrate ties under the rails, as wide as the slice
-XW0 VDD VDD ntap1 w=0.3u l=29.28u
-XS0 VSS VSS ptap1 w=0.3u l=29.28u
+XW0 VDD VDD ntap1 w=0.3u l=31.68u
+XS0 VSS VSS ptap1 w=0.3u l=31.68u
 
-* output buffers, off the loop
-MN_Q Q S1 VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=3
-MP_Q Q S1 VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=3
-MN_QN QN S2 VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=3
-MP_QN QN S2 VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=3
+* output buffers from S2 alone, off the loop
+MN_S3 S3 S2 VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=2
+MP_S3 S3 S2 VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=2
+MN_S4 S4 S3 VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=2
+MP_S4 S4 S3 VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=2
+MN_Q Q S3 VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=3
+MP_Q Q S3 VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=3
+MN_QN QN S4 VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=3
+MP_QN QN S4 VDD VDD sg13_lv_pmos w=2.25u l=0.13u ng=3
 .ENDS

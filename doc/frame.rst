@@ -167,7 +167,10 @@ outputs. The finger plan is given in the table below, as ``SIZES`` in
    * - Feedback inverter (D)
      - 2 of 0.50 um
      - 2 of 0.75 um
-   * - Output inverters (Q, QN)
+   * - Output first stages (S2 to S3, S3 to S4)
+     - 1 of 0.50 um
+     - 1 of 0.75 um
+   * - Output inverters (S3 to Q, S4 to QN)
      - 3 of 0.50 um
      - 3 of 0.75 um
 
@@ -178,12 +181,22 @@ clock buffer drives four copies of the clock, each serving gates in one lane
 only (CKNB and CKPB in BL, CKNT and CKPT in TL). The master's keeper and the
 slave's transmission gate share CKNB and CKPT, which reach them over the
 master's wires on Metal3 and come down in N1 and P2. Splitting the first
-stage this way also keeps the slave's NMOS clock CKNB lightly loaded, so that
-S1 falls as fast as it rises at a 50% input edge. With the second stage fed
+stage this way also keeps the slave's NMOS clock CKNB lightly loaded, which
+speeds the fall of S1 at a 50% input edge. With the second stage fed
 from CKNB instead, Q's rising edge at 3.7 GHz and a 50% edge took 129 ps from
 10 to 90% and the cell failed the level window of the divide criterion.
 
-The slice is 61 sites wide, more than LU.a and LU.b allow from a tie outside
+Both outputs are buffered from S2 alone. S2 drives a one-finger inverter to
+S3, which drives the Q inverter and a second one-finger inverter to S4, which
+drives the QN inverter. S1 carries no output gate. At a 50% input edge the
+slave's transmission gate closes before S1 has fallen to 0 V, and S1 rests at
+0.2 to 0.4 V until the next transparent phase. An output inverter on S1 then
+rose slowly, and in 7 of 16 mismatch samples at 3.7 GHz Q stayed under 90% of
+VDD early in its high window. Taken from S2, which the forward inverter
+restores to the rail, both outputs keep their levels in every sample, and the
+lighter S1 and S2 make the loop faster.
+
+The slice is 64 sites wide, more than LU.a and LU.b allow from a tie outside
 it (20 um), so it carries an ``ntap1`` and a ``ptap1`` under its rails from
 edge to edge, drawn as the tap slice draws them. Signoff's DRC of a fill slice
 places it between two copies of the narrowest row cell with taps only at the

@@ -18,6 +18,7 @@ SIZES = {
     "keep":        (300, 450, 1),
     "forward":     (600, 900, 3),
     "feedback":    (500, 750, 2),
+    "stage":       (500, 750, 2),
     "output":      (500, 750, 3),
 }
 
@@ -176,9 +177,9 @@ def clock_buffer(row):
 
 def build(rules, frame):
     """The row of ritog_tff2: clock buffer, master (transparent while CLK is high), slave, feedback and
-    output inverters. D, an inverter of S2, feeds the master, so that a driven node and not the slave's
-    latch node charges the master's transmission gate. Q and QN are inverters of S1 and S2, so that a load
-    on them stays off the loop."""
+    output buffers. D, an inverter of S2, feeds the master, so that a driven node and not the slave's
+    latch node charges the master's transmission gate. Q and QN are buffered from S2 alone through S3 and
+    S4, so that a load on them stays off the loop."""
     row = Row(NAME, rules, frame)
     outputs, buffer_gate = clock_buffer(row)
 
@@ -197,13 +198,19 @@ def build(rules, frame):
     jog(row, master["clock"], "CKPT", "TL", "P2")
     row.wire("Metal2", "N1", "MB", master["out"][0], slave["data"][-1])
 
-    # Feedback inverter S2 to D, then QN from S2 and Q from S1
+    # Feedback inverter S2 to D
     feedback_gates, feedback = inverter(row, "fb_", SIZES["feedback"], "S2", "D", "ML", "P1")
     jog(row, feedback_gates[0], "S2", "ML", "N1")
     row.wire("Metal2", "N1", "S2", slave["keep"], feedback_gates[0])
-    qn_gates, qn = inverter(row, "qn_", SIZES["output"], "S2", "QN", "ML", "N1", shared=True)
-    row.wire("Metal2", "ML", "S2", feedback_gates[0], qn_gates[-1])
-    q_gates, q = inverter(row, "q_", SIZES["output"], "S1", "Q", "BL", "N1")
+
+    # Output buffers. S1 is left with the forward inverter alone, because it
+    # falls slowly at a 50% input edge and an output taken from it loses its
+    # duty cycle. S2 carries one small inverter for both outputs
+    s3_gates, s3 = inverter(row, "s3_", SIZES["stage"], "S2", "S3", "ML", "N1", shared=True)
+    row.wire("Metal2", "ML", "S2", feedback_gates[0], s3_gates[-1])
+    q_gates, q = inverter(row, "q_", SIZES["output"], "S3", "Q", "ML", "N1", shared=True)
+    s4_gates, s4 = inverter(row, "s4_", SIZES["stage"], "S3", "S4", "ML", "N1")
+    qn_gates, qn = inverter(row, "qn_", SIZES["output"], "S4", "QN", "ML", "N1", shared=True)
     row.column(qn[-1]).align = True
     row.column(q[-1]).align = True
 
@@ -213,7 +220,8 @@ def build(rules, frame):
         "CKNB": [outputs["CKNB"][0], master["clock"]],
         "CKPT": [outputs["CKPT"][0], master["clock"]],
         "D":    [master["data"][0], feedback[0]],
-        "S1":   [slave["inner"][-1], q_gates[0]],
+        "S3":   [s3[0], q_gates[0], s4_gates[0]],
+        "S4":   [s4[0], qn_gates[0]],
     })
     return row, {"Q": q[-1], "QN": qn[-1]}
 
