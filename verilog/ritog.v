@@ -21,11 +21,11 @@ module ritog_tff2 (CLK, Q, QN);
   not (QN, state);
 
   specify
-    (negedge CLK => (Q : QN)) = (0.137, 0.142);
-    (negedge CLK => (QN : Q)) = (0.182, 0.177);
-    $width (posedge CLK, 0.097);
-    $width (negedge CLK, 0.088);
-    $period (negedge CLK, 0.270);
+    (negedge CLK => (Q : QN)) = (0.193, 0.201);
+    (negedge CLK => (QN : Q)) = (0.235, 0.226);
+    $width (posedge CLK, 0.086);
+    $width (negedge CLK, 0.078);
+    $period (negedge CLK, 0.237);
   endspecify
 endmodule
 `endcelldefine
