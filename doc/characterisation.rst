@@ -201,8 +201,9 @@ margin to the 90% and 10% bounds.
 ``ritog rate`` finds the maximum toggle rate from power-up by bisection in 7
 logarithmic steps between half and three times the specification's rate, so
 its figure lies within 1.4% below the rate at which the divider stops. At the
-typical corner and 50% edges the extracted ``ritog_tff2`` divides at 3.700 GHz
-and fails from 3.710 GHz, and the 7-step search gives 3.673 GHz. Beside
+typical corner and 50% edges the extracted ``ritog_tff2`` of commit 9987bea
+divides at 4.200 GHz and fails from 4.221 GHz, and the 7-step search gives
+4.167 GHz. Beside
 the search it measures the second path, 1/(tCQ + tsu). tCQ runs from the
 active clock edge to the fed-back net D in the loop, the later of D's rise
 and fall, at half the rate with the same clock edges. tsu is the master's
@@ -218,11 +219,11 @@ rates must agree within a factor of 1.5, or ``make rate`` fails.
 6.1 ritog_tff2
 --------------
 
-The Liberty figures below were made by ``make lib at commit a68c0d3 with
-changes`` (through ``make refresh``, the changes being documents) on 8 cores,
-where ``ritog lib`` took 131 s for both corners. Delays and slews are
-given at the smallest grid point (10 ps, 1 fF) and the largest (120 ps,
-10 fF).
+The Liberty figures below are those of the committed files, made by ``make
+refresh`` on the tree that commit 9987bea holds (the files name ``make lib at
+commit 9538c38 with changes``, the changes being the resize of Section 6.4) on
+8 cores. Delays and slews are given at the smallest grid point (10 ps, 1 fF)
+and the largest (120 ps, 10 fF).
 
 .. list-table::
    :header-rows: 1
@@ -231,41 +232,40 @@ given at the smallest grid point (10 ps, 1 fF) and the largest (120 ps,
      - ``typ_1p20V_25C``
      - ``slow_1p08V_125C``
    * - CLK to Q, rise (smallest / largest)
-     - 116.8 / 183.7 ps
-     - 189.4 / 271.9 ps
+     - 174.5 / 236.9 ps
+     - 281.3 / 355.6 ps
    * - CLK to Q, fall
-     - 122.4 / 186.6 ps
-     - 195.3 / 275.7 ps
+     - 182.2 / 242.2 ps
+     - 290.1 / 364.4 ps
    * - CLK to QN, rise
-     - 165.0 / 221.5 ps
-     - 262.4 / 330.2 ps
+     - 218.8 / 273.5 ps
+     - 348.3 / 413.8 ps
    * - CLK to QN, fall
-     - 159.8 / 218.1 ps
-     - 258.6 / 327.4 ps
+     - 209.6 / 267.1 ps
+     - 337.4 / 404.6 ps
    * - ``min_pulse_width`` high at 10 ps (40 / 120 ps)
-     - 97.2 ps (97.2 / 140.0 ps)
-     - 158.0 ps (158.0 / 174.1 ps)
+     - 86.1 ps (86.1 / 140.0 ps)
+     - 140.0 ps (140.0 / 170.0 ps)
    * - ``min_pulse_width`` low at 10 ps (40 / 120 ps)
-     - 88.3 ps (94.9 / 161.9 ps)
-     - 143.4 ps (146.9 / 196.6 ps)
+     - 78.2 ps (90.4 / 158.0 ps)
+     - 127.0 ps (133.3 / 191.9 ps)
    * - ``min_period``
-     - 270.27 ps (3.700 GHz)
-     - 448.17 ps (2.231 GHz)
+     - 237.35 ps (4.213 GHz)
+     - 394.20 ps (2.537 GHz)
    * - Leakage, mean of the states (least / most)
-     - 1222 pW (1160 / 1280 pW)
-     - 7143 pW (6249 / 7703 pW)
+     - 1376 pW (1313 / 1434 pW)
+     - 7932 pW (7038 / 8493 pW)
    * - CLK capacitance
      - 14.5 fF
      - 14.0 fF
    * - Energy a clock cycle at 40 ps and 4 fF, free-running / from the tables
-     - 135.8 / 135.8 fJ
-     - 110.0 / 110.0 fJ
+     - 145.4 / 145.3 fJ
+     - 117.6 / 117.6 fJ
 
-The divide bench and the rate search on the same extracted netlist gave the
-figures in the table below, from runs of ``ritog rate`` and of the search in
-``ritog/characterise/divide.py`` with the code committed in 31cb745 on the
-layout of commit 8fed230. Each rate is the last passing point of a 7-step
-search.
+The divide bench and the 7-step search of ``ritog/characterise/divide.py`` on
+the extracted netlist of commit 9987bea gave the maximum toggle rates in the
+table below. Each rate is the last passing point of the search. The second
+path comes from ``make rate`` in the ``make test`` run at commit 7718233.
 
 .. list-table::
    :header-rows: 1
@@ -274,25 +274,25 @@ search.
      - ``typ_1p20V_25C``
      - ``slow_1p08V_125C``
    * - Power-up, 5%
+     - 4.860 GHz
+     - 2.980 GHz
+   * - Power-up, 25%
+     - 4.793 GHz
+     - 2.938 GHz
+   * - Power-up, 50%
      - 4.167 GHz
      - 2.519 GHz
-   * - Power-up, 25%
-     - 4.109 GHz
-     - 2.519 GHz
-   * - Power-up, 50%
-     - 3.673 GHz (3.700 GHz passes, 3.710 GHz fails)
-     - 2.221 GHz
    * - State 0 and state 1, 25%
-     - 4.109 GHz
-     - 2.519 GHz
+     - 4.793 GHz
+     - 2.938 GHz
    * - Second path at 25%, 1/(tCQ + tsu)
-     - 4.953 GHz (tCQ 185.2 ps, tsu 16.7 ps), ratio 1.206
+     - 5.816 GHz (tCQ 160.7 ps, tsu 11.2 ps), ratio 1.214
      -
 
-QN is slower than Q by one inverter, since QN is buffered from the slave's
-second latch node. Both outputs are off the loop. The CLK pin carries 14.5 fF,
-more than the stated 10 fF load of an output, so one ``ritog_tff2`` cannot
-clock another within its ``max_capacitance`` (case 31 of the design review).
+QN is slower than Q by one inverter, since S4 lies one stage after S3. Both
+outputs are off the loop. The CLK pin carries 14.5 fF, more than the stated
+10 fF load of an output, so one ``ritog_tff2`` cannot clock another within
+its ``max_capacitance`` (case 31 of the design review).
 
 6.2 ritog_tspc2
 ---------------
@@ -377,14 +377,98 @@ for that long (case 39 of the design review).
 6.3 Refresh with the grid searches
 ----------------------------------
 
-The committed Liberty files now come from ``make refresh`` at commit 3ca2967,
-the first run with the searches of Section 2. Every pulse width and every
-leakage figure came out as in the tables above. Delays moved by less than
-0.03%, energies by less than 0.1% and output slews by up to 0.8%, the last
-from the step limit of 50 ps. The
-``min_period`` figures lie on the grid of Section 3. They are 270.27 ps
-typical and 447.97 ps slow for ``ritog_tff2``, and 161.50 ps typical and
-263.32 ps slow for ``ritog_tspc2``.
+``make refresh`` at commit 3ca2967 was the first run with the searches of
+Section 2. Against the files of the bisections before it, every pulse width
+and every leakage figure came out the same. Delays moved by less than 0.03%,
+energies by less than 0.1% and output slews by up to 0.8%, the last from the
+step limit of 50 ps. The ``min_period`` figures lie on the grid of Section 3.
+They were 270.27 ps typical and 447.97 ps slow for ``ritog_tff2`` before the
+resize of Section 6.4, and are 161.50 ps typical and 263.32 ps slow for
+``ritog_tspc2``.
+
+6.4 Mismatch and the resize of ritog_tff2
+-----------------------------------------
+
+Each divider has a row of the project's own in ``signoff/ritog.toml`` that
+holds it to the corner's rate at 50% input edges from power-up in 16 mismatch
+samples at the typical corner (``tff2_divides_mismatch`` at 3.7 GHz and
+``tspc2_divides_mismatch`` at 5.0 GHz). Signoff runs the divide bench once a
+sample with the kit's ``mos_tt_mismatch`` section and seeds 1 to 16, and every
+sample must divide. The levels in the table below are the bench's
+``high_level`` and ``low_level`` over the 16 samples, the least and the
+greatest over both outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Divider and run
+     - Samples that divide
+     - Least level in a high window
+     - Greatest level in a low window
+   * - ``ritog_tff2`` before the resize (``signoff sim`` at commit 68962a1)
+     - 9 of 16 (seeds 2, 7, 8, 10, 11, 12 and 14 fail)
+     - 0.694 of VDD (seed 14)
+     - 0.642 of VDD (seed 14)
+   * - ``ritog_tff2`` after the resize (``make test`` at commit 7718233)
+     - 16 of 16
+     - 0.985 of VDD
+     - 0.004 of VDD
+   * - ``ritog_tspc2``, unchanged (``make test`` at commit 7718233)
+     - 16 of 16
+     - 0.966 of VDD
+     - 0.033 of VDD
+
+``ritog_tspc2`` holds every sample with 0.066 of VDD to spare above the 90%
+bound and 0.067 below the 10% bound, so it was not resized.
+
+Before the resize, Q of ``ritog_tff2`` was an inverter of S1 and QN an
+inverter of S2. At a 50% input edge the slave's transmission gate closes
+before S1 has fallen to 0 V, and S1 rests at 0.2 to 0.4 V until the next
+transparent phase. Q then rose slowly and sat low in its high window, and in
+seed 14 the output period itself came out wrong. Q and QN are now buffered
+from S2 alone (the frame document, Section 4), which leaves S1 with the
+forward inverter only and S2 with one two-finger inverter in place of the
+three-finger QN inverter. The table below compares the cell before (commit
+68962a1, the figures of the committed Liberty and LEF) and after (commit
+9987bea).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Width and area
+     - 61 sites, 110.68 um2
+     - 66 sites, 119.75 um2
+   * - ``min_period``, typical / slow
+     - 270.27 / 447.97 ps
+     - 237.35 / 394.20 ps
+   * - Maximum toggle rate at 50%, typical / slow
+     - 3.673 / 2.221 GHz
+     - 4.167 / 2.519 GHz
+   * - CLK to Q rise at 10 ps and 1 fF, typical
+     - 116.8 ps
+     - 174.5 ps
+   * - CLK to QN rise at 10 ps and 1 fF, typical
+     - 165.0 ps
+     - 218.8 ps
+   * - CLK capacitance, typical
+     - 14.5 fF
+     - 14.5 fF
+   * - Energy a clock cycle at 40 ps and 4 fF, typical (free-running)
+     - 135.8 fJ
+     - 145.4 fJ
+   * - Leakage, mean of the states, typical
+     - 1222 pW
+     - 1376 pW
+
+The typical ``min_period`` now lies 12.2% inside the specification's period
+of 270.27 ps, and the slow one 21% inside 500 ps. The price is a delay from
+CLK about 58 ps longer to Q and 54 ps longer to QN, 8% more area and 7% more
+energy a cycle. For comparison, the kit's ``sg13g2_dfrbp_1`` gives 189.9 ps
+from CLK to Q rise at the smallest grid point of its typical Liberty (18.6 ps,
+1 fF).
 
 7 Run time
 ==========

@@ -391,4 +391,56 @@ the typical ``min_period`` of ``ritog_tspc2`` and ``ritog_tff2``.
      - Fixed in ``doc/characterisation.rst``, Sections 2 and 7.
      - None needed.
 
+8 Resize of ritog_tff2 for mismatch
+===================================
+
+``ritog_tff2`` passed its typical row at 50% input edges with Q's high level
+at 0.901 of VDD, and failed in mismatch (case 50). It was resized so that Q and
+QN are buffered from S2 alone. The change went to one reviewer who had no part
+in it, with the requirements, the plan, the issue and the diff. The reviewer
+found no fault in the circuit. Runs at both corners over every edge and start,
+at the Liberty's ``min_period``, in 16 mismatch samples at both corners and at
+4.0 GHz gave no failure, and the fault patch still held the divider's state.
+Its findings are cases 51 to 55, all in documents and comments.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 50
+     - The divide bench with the kit's ``mos_tt_mismatch`` section at 3.7 GHz and 50% edges from power-up failed in 7 of 16 samples (seeds 2, 7, 8, 10, 11, 12 and 14). Q, an inverter of S1, stayed under 90% of VDD early in its high window (0.842 to 0.886 of VDD), and seed 14 lost a toggle. At a 50% edge the slave's transmission gate closes before S1 reaches 0 V, and S1 rests at 0.2 to 0.4 V.
+     - serious
+     - Fixed. Q and QN are buffered from S2 through two-finger inverters S3 and S4, and S1 carries no output gate. All 16 samples divide, with levels of at least 0.985 and at most 0.004 of VDD, and ``min_period`` is 237.35 ps typical and 394.20 ps slow. CLK to Q grew by about 58 ps and the cell by 5 sites (the characterisation document, Section 6.4).
+     - Spec rows ``tff2_divides_mismatch`` and ``tspc2_divides_mismatch`` (16 samples each), and the Liberty's ``min_period`` held by check rebuilt.
+   * - 51
+     - The characterisation document still gave the old cell's delays, ``min_period``, rates and second path, and said that it fails from 3.710 GHz at 50% edges, where the resized cell divides at 3.71 GHz.
+     - moderate
+     - Fixed in Sections 5, 6.1, 6.3 and 6.4, each table naming its run.
+     - None needed.
+   * - 52
+     - The frame document gave the output first stages one finger, where the generator, the CDL and the extraction have two.
+     - minor
+     - Fixed.
+     - None needed; check lvs holds the CDL to the layout.
+   * - 53
+     - The frame document gave the width as 64 sites, where the LEF gives 31.68 um, 66 sites.
+     - minor
+     - Fixed.
+     - None needed.
+   * - 54
+     - The frame document said that Q stayed under 90% of VDD in all 7 failing samples, but in seed 14 an output period came out 801.5 ps long instead of 540.5 ps.
+     - minor
+     - Fixed: six level failures and one lost toggle.
+     - None needed.
+   * - 55
+     - With the feedback fault applied, a comment in the generator still said that S1 drives the forward inverter alone, and the CDL's header said that D is an inverter of S2.
+     - minor
+     - Fixed: the patch also changes both comments.
+     - Fault ``tests/faults/tff2_q_feedback.patch``, caught by check logic.
+
 The last column of each table is kept up to date as the steps of the build order land.

@@ -168,8 +168,8 @@ outputs. The finger plan is given in the table below, as ``SIZES`` in
      - 2 of 0.50 um
      - 2 of 0.75 um
    * - Output first stages (S2 to S3, S3 to S4)
-     - 1 of 0.50 um
-     - 1 of 0.75 um
+     - 2 of 0.50 um
+     - 2 of 0.75 um
    * - Output inverters (S3 to Q, S4 to QN)
      - 3 of 0.50 um
      - 3 of 0.75 um
@@ -186,17 +186,19 @@ speeds the fall of S1 at a 50% input edge. With the second stage fed
 from CKNB instead, Q's rising edge at 3.7 GHz and a 50% edge took 129 ps from
 10 to 90% and the cell failed the level window of the divide criterion.
 
-Both outputs are buffered from S2 alone. S2 drives a one-finger inverter to
-S3, which drives the Q inverter and a second one-finger inverter to S4, which
+Both outputs are buffered from S2 alone. S2 drives a two-finger inverter to
+S3, which drives the Q inverter and a second two-finger inverter to S4, which
 drives the QN inverter. S1 carries no output gate. At a 50% input edge the
-slave's transmission gate closes before S1 has fallen to 0 V, and S1 rests at
-0.2 to 0.4 V until the next transparent phase. An output inverter on S1 then
-rose slowly, and in 7 of 16 mismatch samples at 3.7 GHz Q stayed under 90% of
-VDD early in its high window. Taken from S2, which the forward inverter
-restores to the rail, both outputs keep their levels in every sample, and the
-lighter S1 and S2 make the loop faster.
+slave's transmission gate closes before S1 has fallen to 0 V, and in the cell
+with Q on S1 it rested at 0.2 to 0.4 V until the next transparent phase. Q
+then rose slowly, and at 3.7 GHz 7 of 16 mismatch samples failed. In six of
+them Q stayed under 90% of VDD early in its high window, and in the seventh
+(seed 14) an output period came out 801.5 ps long instead of 540.5 ps. Taken
+from S2, which the forward inverter restores to the rail, both outputs keep
+their levels in every sample, and the lighter S1 and S2 make the loop faster
+(the characterisation document, Section 6.4).
 
-The slice is 64 sites wide, more than LU.a and LU.b allow from a tie outside
+The slice is 66 sites wide, more than LU.a and LU.b allow from a tie outside
 it (20 um), so it carries an ``ntap1`` and a ``ptap1`` under its rails from
 edge to edge, drawn as the tap slice draws them. Signoff's DRC of a fill slice
 places it between two copies of the narrowest row cell with taps only at the
