@@ -144,9 +144,9 @@ more than a factor of 1.5. ``make docs`` copies the report into
 5 Results
 =========
 
-The figures below come from ``make block`` at commit e7ca668, run on a
-machine of 8 cores, where the whole target took about 9 s. The block holds 466
-instances, and the table gives them by cell.
+The figures below come from ``make block`` at commit 1a10250 (``make docs``),
+run on a machine of 8 cores, where the whole target took about 24 s. The
+block holds 462 instances, and the table gives them by cell.
 
 .. list-table::
    :header-rows: 1
@@ -160,13 +160,14 @@ instances, and the table gives them by cell.
    * - ``ritog_endcap``
      - 30
    * - ``ritog_fill4``, ``ritog_fill2``, ``ritog_fill1``
-     - 351, 27, 19
+     - 347, 28, 18
    * - ``sg13g2_dfrbp_1``, ``sg13g2_buf_4``, ``sg13g2_buf_1``, ``sg13g2_tiehi``
      - 1, 3, 5, 1
 
 The die is 100.80 um by 94.50 um, of which the core takes 3429 um2, its logic
-cells 550 um2 and its taps and end caps 200 um2 more. The router left no
-violation and 461 um of signal wire. The kit reference's feedback wire is
-11.04 um of Metal3 with four vias, 0.93 fF and 40.9 Ohm from ``Q_N`` to ``D``
+cells 577 um2 and its taps and end caps 200 um2 more. The router left no
+violation and 457 um of signal wire. The kit reference's feedback wire is
+11.04 um of Metal3 with four vias, 0.92 fF and 40.9 Ohm from ``Q_N`` to ``D``
 (``doc/kit_reference_wire.rst``). ``signoff run signoff/ritog.toml`` passed its
-check ``routed`` on this block, with the kit's DRC deck and LVS clean.
+check ``routed`` on the block of the same cells in ``make test`` at commit
+7718233, with the kit's DRC deck and LVS clean.
