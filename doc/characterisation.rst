@@ -526,6 +526,13 @@ a new cell should be refreshed once it is drawn. Each ngspice process spends
 about 0.55 s reading the kit's models and expanding the cell, and the second
 run made 200 runs in 86 processes.
 
+The resize of Section 6.4 added eight devices and two nets to ``ritog_tff2``.
+In the ``make test`` of ``.ci/run`` on a fresh clone at commit 94400c0 on 2
+cores, its ngspice runs took 192.8 CPU s for both corners (96.1 typical and
+96.7 slow), over the budget of 3 CPU minutes a cell, and those of
+``ritog_tspc2`` took 143.9 s. ``ritog lib`` took 177 s on the 2 cores. The
+excess stands in the pending list.
+
 8 Verilog model
 ===============
 
