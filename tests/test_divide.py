@@ -143,6 +143,14 @@ def test_levels_take_the_lowest_dip_of_the_judged_periods():
     assert high == pytest.approx(1.0) and low == pytest.approx(0.07, abs=1e-6)
 
 
+@pytest.mark.parametrize("second, third", [(0.95, 0.93), (0.93, 0.95)])
+def test_levels_take_the_deeper_of_two_dips_in_either_order(second, third):
+    edges = toggles()
+    waves = output(edges, END, dip=(high_part(edges), second * VDD))
+    waves.columns["q"][round((high_part(edges) + 2 * PERIOD) / 1e-12)] = third * VDD
+    assert levels(waves)[0] == pytest.approx(0.93, abs=1e-6)
+
+
 def test_levels_of_too_short_a_run_are_none():
     assert levels(output(toggles(count=20), FIRST + 20 * PERIOD)) is None
 
