@@ -423,9 +423,10 @@ bound and 0.067 below the 10% bound, so it was not resized.
 
 Before the resize, Q of ``ritog_tff2`` was an inverter of S1 and QN an
 inverter of S2. At a 50% input edge the slave's transmission gate closes
-before S1 has fallen to 0 V, and S1 rests at 0.2 to 0.4 V until the next
-transparent phase. Q then rose slowly and sat low in its high window, and in
-seed 14 the output period itself came out wrong. Q and QN are now buffered
+before S1 has fallen to 0 V, and in that cell S1 rested at 0.2 to 0.4 V until
+the next transparent phase. Q then rose slowly and sat low in its high window
+in six failing samples, and in seed 14 an output period came out 801.5 ps
+long instead of 540.5 ps. Q and QN are now buffered
 from S2 alone (the frame document, Section 4), which leaves S1 with the
 forward inverter only and S2 with one two-finger inverter in place of the
 three-finger QN inverter. The table below compares the cell before (commit

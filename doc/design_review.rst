@@ -435,7 +435,7 @@ Its findings are cases 51 to 55, all in documents and comments.
    * - 54
      - The frame document said that Q stayed under 90% of VDD in all 7 failing samples, but in seed 14 an output period came out 801.5 ps long instead of 540.5 ps.
      - minor
-     - Fixed: six level failures and one lost toggle.
+     - Fixed: six level failures and one lost toggle, now given once, in the characterisation document, Section 6.4.
      - None needed.
    * - 55
      - With the feedback fault applied, a comment in the generator still said that S1 drives the forward inverter alone, and the CDL's header said that D is an inverter of S2.

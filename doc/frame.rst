@@ -188,15 +188,11 @@ from CKNB instead, Q's rising edge at 3.7 GHz and a 50% edge took 129 ps from
 
 Both outputs are buffered from S2 alone. S2 drives a two-finger inverter to
 S3, which drives the Q inverter and a second two-finger inverter to S4, which
-drives the QN inverter. S1 carries no output gate. At a 50% input edge the
-slave's transmission gate closes before S1 has fallen to 0 V, and in the cell
-with Q on S1 it rested at 0.2 to 0.4 V until the next transparent phase. Q
-then rose slowly, and at 3.7 GHz 7 of 16 mismatch samples failed. In six of
-them Q stayed under 90% of VDD early in its high window, and in the seventh
-(seed 14) an output period came out 801.5 ps long instead of 540.5 ps. Taken
-from S2, which the forward inverter restores to the rail, both outputs keep
-their levels in every sample, and the lighter S1 and S2 make the loop faster
-(the characterisation document, Section 6.4).
+drives the QN inverter. S1 carries no output gate, because at a 50% input
+edge the slave's transmission gate closes before S1 has fallen to 0 V, and an
+output taken from S1 failed the divide criterion in mismatch. S2 is restored
+to the rail by the forward inverter. The failure and the figures before and
+after are given in the characterisation document, Section 6.4.
 
 The slice is 66 sites wide, more than LU.a and LU.b allow from a tie outside
 it (20 um), so it carries an ``ntap1`` and a ``ptap1`` under its rails from
