@@ -74,11 +74,12 @@ $(BUILT_LIBS) &: $(NETLISTS) $(CHARACTERISER) $(BUILT_LEF) $(KIT_STAMP)
 	$(PYTHON) -m ritog lib --run "make lib at $(COMMIT)"
 	touch $(BUILT_LIBS)
 
-# Maximum toggle rate at the typical corner and 25% edges, which fails when
-# its second path, 1/(tCQ + tsu), lies more than 1.5 times away
+# Maximum toggle rate of each divider at the typical corner and 25% edges,
+# which fails when its second path, 1/(tCQ + tsu), lies more than 1.5 times away
 rate: extract
 	rm -rf build/rate
 	$(PYTHON) -m ritog rate ritog_tff2
+	$(PYTHON) -m ritog rate ritog_tspc2
 
 # Rebuilt views copied over the committed ones, Liberty first since the
 # Verilog model reads it

@@ -178,7 +178,7 @@ load. ``ritog lib`` fails when the two differ by more than a factor of 1.15,
 which a doubled or a left-out share of the clock or output energy exceeds.
 
 5 Divide bench and rate search
-=============================
+==============================
 
 ``ritog bench divide_tff2`` applies the divide criterion of the plan to the
 extracted cell, with 10 fF on Q and on QN. The clock is a piecewise-linear
@@ -211,7 +211,52 @@ setup time at D, with D driven from a source and the feedback inverter moved
 to a net of its own: the least lead of D's edge before the clock edge at which
 Q still follows within 10% of a long lead's delay, bisected in 8 logarithmic
 steps between 1 ps and 0.9 ns for both senses of D, the later taken. The two
-rates must agree within a factor of 1.5, or ``make rate`` fails.
+rates must agree within a factor of 1.5, or ``make rate`` fails. ``make rate``
+checks ``ritog_tff2`` and ``ritog_tspc2``.
+
+The loop is opened where the fed-back state enters the master, and the cut is
+chosen by the divider's kind, so a placement such as ``ritog_tspc2_rot`` takes
+the cut of ``ritog_tspc2``. In ``ritog_tff2`` the inverter that drives D is
+moved to a net of its own, as above. In ``ritog_tspc2`` the fed-back node F is
+also pulled down through MN4 to the stack node X3, so its drivers cannot be
+moved. The slave keeps driving F and the output buffers instead, and the gates
+on F of MP1 (on X1) and MN1 (on A) are moved to a net F_MASTER that the source
+drives. tCQ then runs from the rising clock edge to F. The devices are found by
+their terminals in the extracted netlist, and ``ritog rate`` fails when X1 or A
+has no device with its gate on F or when a device line is garbled. A setup run
+starts with the clock low, as the start nets take it, and ends on the active
+edge at 1.5 ns, which for ``ritog_tff2`` follows a rising edge at 0.5 ns.
+Where every lead on the grid still serves, the search gives its lowest point
+(1.03 ps) and ``ritog rate`` prints that tsu is at most that.
+
+``python3 -m ritog rate ritog_tspc2 --folder /tmp/helper_tspc_rate``, run on
+the working tree at commit b272df7 with changes, on the extracted netlist of
+``make extract`` in that tree and on 8 cores, gave the figures in the table
+below at the typical corner with 25% edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``ritog_tspc2``, ``typ_1p20V_25C``
+   * - Maximum toggle rate, 7-step search
+     - 6.568 GHz (specified 5.0 GHz)
+   * - tCQ, rising CLK to F, the later of F's rise and fall
+     - 135.2 ps
+   * - tsu at F_MASTER, the later of both senses
+     - 5.1 ps
+   * - Second path, 1/(tCQ + tsu)
+     - 7.129 GHz
+   * - Ratio of the two rates
+     - 1.085 (at most 1.5)
+   * - Wall time of the run
+     - 34 s
+
+The setup time is set by F_MASTER falling, which A follows through MP1 and
+MP2. With F_MASTER rising, the master still takes the data 1.03 ps ahead of
+the clock's mid-swing with Q delayed 2.6% more than at a long lead, because the
+clock buffer delays CKI behind CLK. That sense lies at the bottom of its
+search.
 
 6 Results
 =========

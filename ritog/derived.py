@@ -54,6 +54,7 @@ class Derived:
     via2_in_metal:     int   # Vn.c
     via2_in_metal_end: int   # Vn.c1
     via2_in_m3_end:    int   # M3.c1
+    via3_in_m4_end:    int   # M4.c1
     # implants and wells
     psd_width:         int   # pSD.a
     psd_over_pactiv:   int   # pSD.c
@@ -114,6 +115,11 @@ class Derived:
         return self.via2 + 2 * max(self.via2_in_metal_end, self.via2_in_m3_end)
 
     @property
+    def via3_pad_long(self):
+        """Metal along a via 3, endcaps: Vn.a, Vn.c1, M4.c1."""
+        return self.via2 + 2 * max(self.via2_in_metal_end, self.via3_in_m4_end)
+
+    @property
     def via2_pad_short(self):
         """Metal across a via 2, at least its width: Vn.a, Vn.c, Mn.a."""
         return max(self.via2 + 2 * self.via2_in_metal, self.m2_width)
@@ -148,7 +154,7 @@ def derive(rules=None):
         m2_area=area("Mn.d"),
         via2=value("Vn.a"), via2_space=value("Vn.b"),
         via2_in_metal=value("Vn.c"), via2_in_metal_end=value("Vn.c1"),
-        via2_in_m3_end=value("M3.c1"),
+        via2_in_m3_end=value("M3.c1"), via3_in_m4_end=value("M4.c1"),
         psd_width=value("pSD.a"), psd_over_pactiv=value("pSD.c"),
         psd_over_ptap=value("pSD.c1"), psd_to_nactiv=value("pSD.d"),
         psd_to_ntap=value("pSD.d1"), psd_over_pgate=value("pSD.i"),

@@ -20,6 +20,10 @@ LAYERS = {
     "Metal3":     (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "Via3":       (49, 0),
+    "Metal4":     (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
     "SalBlock":   (28, 0),
     "NWell":      (31, 0),
     "TEXT":       (63, 0),
@@ -29,8 +33,8 @@ LAYERS = {
 }
 
 # metals in stack order, with the cut below each
-METALS = ["Metal1", "Metal2", "Metal3"]
-CUT_BELOW = {"Metal1": "Cont", "Metal2": "Via1", "Metal3": "Via2"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
+CUT_BELOW = {"Metal1": "Cont", "Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3"}
 
 
 def gds_number(name):

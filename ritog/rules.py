@@ -35,13 +35,13 @@ NEEDED = (
     "M1.a", "M1.b", "M1.c1", "M1.d",
     "V1.a", "V1.b", "V1.c", "V1.c1",
     "Mn.a", "Mn.b", "Mn.c", "Mn.d", "M2.c1",
-    "Vn.a", "Vn.b", "Vn.c", "Vn.c1", "M3.c1",
+    "Vn.a", "Vn.b", "Vn.c", "Vn.c1", "M3.c1", "M4.c1",
     "LU.a", "LU.b",
 )
 
 # The value file has no key for these; the maximal deck states them in
 # its output text ("... = 0.05"), and the value is read from there.
-STATED = ("M2.c1", "M3.c1")
+STATED = ("M2.c1", "M3.c1", "M4.c1")
 
 
 class RuleError(Exception):

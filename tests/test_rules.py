@@ -48,7 +48,7 @@ def test_synthetic_deck_rows():
     text = rules.generate(DECK)
     rows = [line for line in text.splitlines() if not line.startswith("#")]
     assert rows == EXPECTED.read_text().splitlines()
-    assert "# 59 rules, 1 skipped as not a number: LBE.h" in text
+    assert "# 60 rules, 1 skipped as not a number: LBE.h" in text
 
 
 def test_check_finds_stale_table(tmp_path):

@@ -12,7 +12,7 @@ from ritog import ROOT, wire
 from ritog.characterise import divide, divider, kit, pool
 from ritog.characterise.waves import MeasureError
 from ritog.files import replace
-from ritog.slices import DIVIDERS
+from ritog.slices import DIVIDERS, kind
 
 FAILURES = (kit.RunError, MeasureError, divider.CharacteriseError, wire.WireError)
 
@@ -96,21 +96,21 @@ def bench_main(argv=None):
     environment = os.environ
     try:
         name = cell_of(args.bench)
-        kind = name.removeprefix("ritog_")
+        rated = kind(name)
         if "SIGNOFF_HEADER" in environment:
             setting = under_signoff(name, environment)
             folder = Path(environment.get("SIGNOFF_DIR", args.folder)) / "divide"
             try:
-                rate = float(environment[f"SIGNOFF_RATE_{kind.upper()}"])
+                rate = float(environment[f"SIGNOFF_RATE_{rated.upper()}"])
             except (KeyError, ValueError):
-                raise divider.CharacteriseError(f"signoff gave no rate_{kind}") from None
+                raise divider.CharacteriseError(f"signoff gave no rate_{rated}") from None
             share = float(environment.get("SIGNOFF_SLEW") or divide.DEFAULT_SLEW)
             state = state_of(environment.get("SIGNOFF_FROM_STATE"))
         else:
             corner = kit.corner(args.corner)
             setting = standalone(name, corner)
             folder = Path(args.folder) / args.bench / corner.name
-            rate = args.rate or corner.param(f"rate_{kind}")
+            rate = args.rate or corner.param(f"rate_{rated}")
             share = args.slew if args.slew is not None else divide.DEFAULT_SLEW
             state = state_of(args.from_state)
         waves, first = divide.divide_run(setting, folder, rate, share, state)
@@ -159,7 +159,7 @@ def rate_main(argv=None):
             specified = corner.param("rate_tff2")
         elif args.cell in DIVIDERS:
             setting = standalone(args.cell, corner)
-            specified = corner.param(f"rate_{args.cell.removeprefix('ritog_')}")
+            specified = corner.param(f"rate_{kind(args.cell)}")
         else:
             raise divider.CharacteriseError(f"{args.cell} is not a divider")
         steps = iter(range(2 + divide.SEARCH_STEPS))
@@ -168,7 +168,7 @@ def rate_main(argv=None):
             return divide.divides(setting, folder / f"search{next(steps)}", rate, args.slew)[0]
 
         second_path = args.cell != REFERENCE and not args.search_only
-        if second_path and args.cell not in divide.FEEDBACK:
+        if second_path and kind(args.cell) not in divide.FEEDBACK:
             raise divider.CharacteriseError(f"{args.cell} names no fed-back net, so it has no second path; "
                                             "give --search-only for the rate alone")
 
@@ -192,8 +192,9 @@ def rate_main(argv=None):
         print(f"ritog rate: {error}", file=sys.stderr)
         return 1
     ratio = max(found, second) / min(found, second)
+    bound = " (the bottom of its search, so at most this)" if setup <= divide.SETUP_FLOOR * (1 + 1e-9) else ""
     print(f"ritog rate: second path 1/(tCQ + tsu) {second / 1e9:.4g} GHz, tCQ {delay * 1e12:.1f} ps to the fed-back net, "
-          f"tsu {setup * 1e12:.1f} ps")
+          f"tsu {setup * 1e12:.1f} ps{bound}")
     print(f"ritog rate: ratio {ratio:.3f}, allowed {divide.AGREEMENT:g}; {time.monotonic() - began:.0f} s")
     if not divide.agree(found, second):
         print("ritog rate: the two paths disagree", file=sys.stderr)

@@ -4,8 +4,10 @@
 
 import dataclasses
 import math
+import re
 from pathlib import Path
 
+from ritog import slices
 from ritog.characterise import divider, kit, pool
 from ritog.characterise.waves import MeasureError, Waves, slew
 
@@ -35,6 +37,12 @@ STATED_LOAD   = divider.MAX_LOAD
 SEARCH_LOW, SEARCH_HIGH, SEARCH_STEPS = 0.5, 3.0, 7
 AGREEMENT     = 1.5
 SETUP_SHORTEST, SETUP_LONGEST, SETUP_STEPS = 1e-12, 0.9e-9, 8
+SETUP_EDGES   = (0.5e-9, 1.5e-9)   # inactive and active clock edge of a setup run
+SETUP_AFTER   = 1e-9               # after the active edge
+
+# Where every lead on the grid serves, the search gives its lowest point, and
+# the setup time is at most that
+SETUP_FLOOR   = SETUP_SHORTEST * (SETUP_LONGEST / SETUP_SHORTEST) ** (0.5 ** SETUP_STEPS)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -191,7 +199,7 @@ def feedback_delay(setting, folder, rate, length):
     """(the later of the rising and falling delays from the active clock edge to the fed-back net, in the loop,
     and the longer of its edges from 0 to 100%, taken as 20 to 80% over 0.6). Clock edges last length."""
     cell, period = setting.cell, 1 / rate
-    net = FEEDBACK[cell.name]
+    net = cut_of(cell.name).net
     probe = f"v(xdut.{net})"
     text, first, end = divide_deck(setting, period, length / period, 0, {"q": STATED_LOAD, "qn": STATED_LOAD},
                                    f"{cell.name} clock to {net} at {rate / 1e9:.4g} GHz", ("v(clk)", "v(q)", "v(qn)", probe))
@@ -210,13 +218,23 @@ def feedback_delay(setting, folder, rate, length):
     return divider.longer(max(delays[True]), max(delays[False])), max(edges)
 
 
+def device_words(line, name, number):
+    """The words of a device line (name, drain, gate, source, bulk, model), or None for another line."""
+    words = line.split()
+    if not words or words[0][0] not in "Xx":
+        return None
+    if len(words) < 6 or any("=" in word for word in words[1:6]):
+        raise MeasureError(f"{name}: line {number} is no device with four terminals and a model: {line.strip()}")
+    return words
+
+
 def open_loop(netlist_text, name, net):
     """The netlist with the fed-back net's drivers (devices from it to a supply) writing to a net of their own."""
     supplies = {"vdd", "vss"}
     lines, moved = [], 0
-    for line in netlist_text.splitlines():
-        words = line.split()
-        if words and words[0][0] in "Xx" and len(words) > 5 and net in (words[1], words[3]):
+    for number, line in enumerate(netlist_text.splitlines(), 1):
+        words = device_words(line, name, number)
+        if words and net in (words[1], words[3]):
             other = words[3] if words[1] == net else words[1]
             if other.lower() in supplies:
                 words[1 if words[1] == net else 3] = f"{net}_open"
@@ -227,40 +245,77 @@ def open_loop(netlist_text, name, net):
     return "\n".join(lines) + "\n"
 
 
+def open_master(netlist_text, name, net, master):
+    """The netlist with the gates on the fed-back net of the devices on the master nodes moved to a net of
+    their own, net_master. The slave still drives net and the output buffers."""
+    driven = f"{net}_master"
+    if not re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s", netlist_text):
+        raise MeasureError(f"{name}: the netlist holds no .subckt {name}")
+    lines, moved = [], {node: 0 for node in master}
+    for number, line in enumerate(netlist_text.splitlines(), 1):
+        words = device_words(line, name, number)
+        if words:
+            terminals = [word.lower() for word in words[1:5]]
+            if driven in terminals:
+                raise MeasureError(f"{name}: line {number} already uses {driven}")
+            touched = {terminals[0], terminals[2]} & set(moved)
+            if terminals[1] == net and touched:
+                words[2] = driven
+                line = " ".join(words)
+                for node in touched:
+                    moved[node] += 1
+        lines.append(line)
+    if missing := [node for node, count in moved.items() if not count]:
+        raise MeasureError(f"{name}: no device on {', '.join(missing)} takes its gate from {net}")
+    return "\n".join(lines) + "\n"
+
+
+def setup_clock(active, length):
+    """(clock edges, time of the active edge) of a setup run. The clock starts low, as the start nets take
+    it, and ends on the active edge; edges last length."""
+    inactive, at = SETUP_EDGES
+    if active == "fall":
+        return [(inactive, length), (at, length)], at
+    if active == "rise":
+        return [(at, length)], at
+    raise divider.CharacteriseError(f"{active!r} is no active clock edge; give rise or fall")
+
+
 def setup_run(setting, folder, length, data_length, state, lead):
-    """(whether the master takes the new data, clock-to-Q delay) with the fed-back net driven from outside,
-    switching lead seconds before the active clock edge. Clock edges last length, the data edge data_length."""
+    """(whether the master takes the new data, clock-to-Q delay) with the loop open and the master's input
+    driven from outside, switching lead seconds before the active clock edge. Clock edges last length, the
+    data edge data_length."""
     cell, vdd = setting.cell, setting.vdd
-    net = FEEDBACK[cell.name]
-    rise, fall = 0.5e-9, 1.5e-9
-    end = fall + 1e-9
+    cut = cut_of(cell.name)
+    edges, active = setup_clock(cell.active, length)
+    end = active + SETUP_AFTER
     new = 1 - state
-    data_at = fall - lead
-    points = divider.ramps(vdd, [(rise, length), (fall, length)], end)
+    data_at = active - lead
+    points = divider.ramps(vdd, edges, end)
     old_level, new_level = vdd * state, vdd * new
     open_netlist = Path(folder) / "open.spice"
     open_netlist.parent.mkdir(parents=True, exist_ok=True)
-    open_netlist.write_text(open_loop(cell.netlist.read_text(), cell.name, net))
+    open_netlist.write_text(cut.open(cell.netlist.read_text(), cell.name))
     nodes = " ".join(port.lower() for port in cell.ports)
     edge, half = length / 2, data_length / 2
-    lines = [f"* {cell.name} setup of {net}, {lead * 1e12:.4g} ps ahead, from state {state}", setting.header.rstrip(),
+    lines = [f"* {cell.name} setup of {cut.driven}, {lead * 1e12:.4g} ps ahead, from state {state}", setting.header.rstrip(),
              f'.include "{open_netlist}"', f"xdut {nodes} {cell.name}", "vvss vss 0 0", f"vvdd vdd 0 {vdd:g}",
              f"vclk clk 0 pwl({' '.join(f'{t:.12g} {v:.6g}' for t, v in points)})",
-             f"vdata xdut.{net} 0 pwl(0 {old_level:g} {data_at - half:.12g} {old_level:g} {data_at + half:.12g} {new_level:g} {end:.12g} {new_level:g})",
+             f"vdata xdut.{cut.driven} 0 pwl(0 {old_level:g} {data_at - half:.12g} {old_level:g} {data_at + half:.12g} {new_level:g} {end:.12g} {new_level:g})",
              f"cq q 0 {STATED_LOAD:.6g}", f"cqn qn 0 {STATED_LOAD:.6g}"]
     for node, level in cell.start:
-        if node != net:
+        if node != cut.driven:
             volts = divider.volts(level, vdd)
             lines.append(f".ic v(xdut.{node})={(vdd - volts) if state else volts:.6g}")
-    step = (end - rise) / (STEPS * 4)
+    step = (end - SETUP_EDGES[0]) / (STEPS * 4)
     lines += [divider.OPTIONS, ".control", f"tran {step:.6g} {end:.12g} 0 {step:.6g}", "wrdata waves.txt v(clk) v(q)",
               "quit", ".endc", ".end", ""]
     kit.run(folder, "\n".join(lines))
     waves = Waves.read(Path(folder) / "waves.txt", ("v(clk)", "v(q)"), end)
     if abs(waves.at("v(q)", end) - vdd * new) > 0.1 * vdd:
         return False, math.inf
-    found = waves.crossings("v(q)", vdd / 2, new == 1, fall - edge, end)
-    return (True, found[-1] - fall) if found else (False, math.inf)
+    found = waves.crossings("v(q)", vdd / 2, new == 1, active - edge, end)
+    return (True, found[-1] - active) if found else (False, math.inf)
 
 
 def setup_time(setting, folder, length, data_length, state):
@@ -283,5 +338,41 @@ def second_path(setting, folder, rate, share):
     return 1 / (delay + setup), delay, setup
 
 
-# The net at which the fed-back state enters the master
-FEEDBACK = {"ritog_tff2": "d"}
+# --------------------------------------------------------------
+# Loop cuts
+# --------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Cut:
+    """Where a divider's loop opens for the setup runs. Without master nodes the fed-back net's drivers
+    write to a net of their own; with them the master's gates on the fed-back net do."""
+
+    net: str             # fed-back net, to which tCQ runs
+    master: tuple = ()   # master nodes whose devices take their gate from net
+
+    @property
+    def driven(self):
+        """The net that the setup runs drive."""
+        return f"{self.net}_master" if self.master else self.net
+
+    def open(self, netlist_text, name):
+        if self.master:
+            return open_master(netlist_text, name, self.net, self.master)
+        return open_loop(netlist_text, name, self.net)
+
+
+def cut_of(name):
+    """The cut of a divider's loop, by its kind, so that its placements share it."""
+    found = FEEDBACK.get(slices.kind(name))
+    if found is None:
+        raise divider.CharacteriseError(f"{name} names no fed-back net, so it has no second path")
+    return found
+
+
+# The static divider's D is driven by an inverter between the supplies. The
+# TSPC's F is also pulled down through MN4 to the stack node X3, so its loop
+# opens at the gates of MP1 (on X1) and MN1 (on A) instead.
+FEEDBACK = {
+    "tff2":  Cut("d"),
+    "tspc2": Cut("f", ("x1", "a")),
+}

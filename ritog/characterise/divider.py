@@ -8,7 +8,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from ritog import ROOT
+from ritog import ROOT, slices
 from ritog.characterise import kit, pool, search
 from ritog.characterise.waves import MeasureError, Waves, delay, slew
 from ritog.views import liberty
@@ -469,7 +469,7 @@ def shortest_period(cell, corner, folder, guess=None):
     from ritog.characterise import divide
 
     setting = divide.Setting(corner.vdd, kit.header(corner), cell)
-    specified = corner.param(f"rate_{cell.name.removeprefix('ritog_')}")
+    specified = corner.param(f"rate_{slices.kind(cell.name)}")
     slowest = max(divide.SLEWS)
     bottom = math.floor(math.log(RATE_LOW) / math.log(1 + RATE_STEP))
     top = math.ceil(math.log(RATE_HIGH) / math.log(1 + RATE_STEP))

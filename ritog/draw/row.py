@@ -37,6 +37,8 @@ def spacing_table(rules):
         ("Metal2", "Metal2"):   rules.m2_space,
         ("Via2", "Via2"):       rules.via2_space,
         ("Metal3", "Metal3"):   rules.m2_space,
+        ("Via3", "Via3"):       rules.via2_space,
+        ("Metal4", "Metal4"):   rules.m2_space,
     }
     table.update({(b, a): space for (a, b), space in table.items()})
     return table
@@ -44,7 +46,8 @@ def spacing_table(rules):
 
 # Half the same-layer space, kept clear of the cell's side edges
 EDGE_LAYERS = {"Activ": "Activ", "GatPoly": "GatPoly", "Cont": "Cont", "PolyCont": "Cont",
-               "Metal1": "Metal1", "Via1": "Via1", "Metal2": "Metal2", "Via2": "Via2", "Metal3": "Metal3"}
+               "Metal1": "Metal1", "Via1": "Via1", "Metal2": "Metal2", "Via2": "Via2", "Metal3": "Metal3",
+               "Via3": "Via3", "Metal4": "Metal4"}
 
 
 def least_length(rules, area, side):

@@ -2,10 +2,11 @@
 # tff2.py  Static CMOS master-slave toggle divider
 # ==============================================================
 
-from ritog.draw import primitives
-from ritog.draw.route import Router
-from ritog.draw.row import INTERNAL, Row, cmos_slice
-from ritog.draw.shapes import Label, Shape
+import sys
+
+from ritog import synth
+from ritog.draw.row import INTERNAL
+from ritog.synth import Half
 
 NAME = "ritog_tff2"
 
@@ -175,33 +176,31 @@ def clock_buffer(row):
     return outputs, gates["CKNT"][0]
 
 
-def build(rules, frame):
-    """The row of ritog_tff2: clock buffer, master (transparent while CLK is high), slave, feedback and
-    output buffers. D, an inverter of S2, feeds the master, so that a driven node and not the slave's
-    latch node charges the master's transmission gate. Q and QN are buffered from S2 alone through S3 and
-    S4, so that a load on them stays off the loop."""
-    row = Row(NAME, rules, frame)
+def master(row):
+    """Clock buffer and master latch, the master transparent while CLK is high. The master's keeper is
+    clocked as the slave's transmission gate, so CKNB and CKPT come down to it from N1 and P2, and the
+    lanes BL and TL stay free for the wires that carry them on."""
     outputs, buffer_gate = clock_buffer(row)
+    latch_ = latch(row, "m_", SIZES["master_pass"], "D", "MA", "MB", ("CKPB", "CKNT", "CKNB", "CKPT"))
+    row.wire("Metal2", "TL", "CKNT", outputs["CKNT"][-1], latch_["pass"][0])
+    row.wire("Metal2", "BL", "CKPB", outputs["CKPB"][0], latch_["pass"][0])
+    jog(row, latch_["clock"], "CKNB", "BL", "N1")
+    jog(row, latch_["clock"], "CKPT", "TL", "P2")
+    return Half(
+        {"D": latch_["data"][0], "MB": latch_["out"][0], "MB_far": latch_["out"][-1], "pass": latch_["pass"][-1],
+         "clock": latch_["clock"], "CKNB": outputs["CKNB"][0], "CKPT": outputs["CKPT"][0]})
 
-    # Master and slave. The master's keeper is clocked as the slave's
-    # transmission gate, so their BL and TL wires run through
-    master = latch(row, "m_", SIZES["master_pass"], "D", "MA", "MB", ("CKPB", "CKNT", "CKNB", "CKPT"))
-    slave = latch(row, "s_", SIZES["slave_pass"], "MB", "S1", "S2", ("CKNB", "CKPT", "CKPB", "CKNT"))
-    row.wire("Metal2", "TL", "CKNT", outputs["CKNT"][-1], master["pass"][0])
-    row.wire("Metal2", "BL", "CKPB", outputs["CKPB"][0], master["pass"][0])
-    row.wire("Metal2", "BL", "CKNB", master["clock"], slave["pass"][0])
-    row.wire("Metal2", "TL", "CKPT", master["clock"], slave["pass"][0])
 
-    # CKNB and CKPT arrive over the master's BL and TL wires, so they come
-    # down to the master's keeper from N1 and P2
-    jog(row, master["clock"], "CKNB", "BL", "N1")
-    jog(row, master["clock"], "CKPT", "TL", "P2")
-    row.wire("Metal2", "N1", "MB", master["out"][0], slave["data"][-1])
+def slave(row):
+    """Slave latch, feedback inverter S2 to D and output buffers. D, an inverter of S2, feeds the master,
+    so that a driven node and not the slave's latch node charges the master's transmission gate. Q and QN
+    are buffered from S2 alone through S3 and S4, so that a load on them stays off the loop."""
+    latch_ = latch(row, "s_", SIZES["slave_pass"], "MB", "S1", "S2", ("CKNB", "CKPT", "CKPB", "CKNT"))
 
     # Feedback inverter S2 to D
     feedback_gates, feedback = inverter(row, "fb_", SIZES["feedback"], "S2", "D", "ML", "P1")
     jog(row, feedback_gates[0], "S2", "ML", "N1")
-    row.wire("Metal2", "N1", "S2", slave["keep"], feedback_gates[0])
+    row.wire("Metal2", "N1", "S2", latch_["keep"], feedback_gates[0])
 
     # Output buffers. S1 is left with the forward inverter alone, because it
     # falls slowly at a 50% input edge and an output taken from it loses its
@@ -213,34 +212,41 @@ def build(rules, frame):
     qn_gates, qn = inverter(row, "qn_", SIZES["output"], "S4", "QN", "ML", "N1", shared=True)
     row.column(qn[-1]).align = True
     row.column(q[-1]).align = True
+    return Half(
+        {"MB": latch_["data"][-1], "MB_far": latch_["data"][0], "D": feedback[0], "pass": latch_["pass"][0],
+         "pass_far": latch_["pass"][-1], "clock": latch_["clock"],
+         "S3": [s3[0], q_gates[0], s4_gates[0]], "S4": [s4[0], qn_gates[0]]},
+        {"Q": q[-1], "QN": qn[-1]})
 
-    Router(row).route({
-        "CKNT": [master["pass"][-1], slave["clock"]],
-        "CKPB": [master["pass"][-1], slave["clock"]],
-        "CKNB": [outputs["CKNB"][0], master["clock"]],
-        "CKPT": [outputs["CKPT"][0], master["clock"]],
-        "D":    [master["data"][0], feedback[0]],
-        "S3":   [s3[0], q_gates[0], s4_gates[0]],
-        "S4":   [s4[0], qn_gates[0]],
-    })
-    return row, {"Q": q[-1], "QN": qn[-1]}
+
+def joins(master_, slave_, rotated=False):
+    """The lane wires and routed nets that join the halves, in the order drawn. The clock wires of the
+    slave's transmission gate run through the master's keeper, and those of the slave's keeper are
+    routed from the master's transmission gate. Turned above the master, the slave's far ends are the
+    ones that lie over the master's terminals in the same order."""
+    m, s = master_.columns, slave_.columns
+    far = "_far" if rotated else ""
+    return [
+        ("wire", "Metal2", "BL", "CKNB", m["clock"], s[f"pass{far}"]),
+        ("wire", "Metal2", "TL", "CKPT", m["clock"], s[f"pass{far}"]),
+        ("wire", "Metal2", "N1", "MB", m[f"MB{far}"], s[f"MB{far}"]),
+        ("route", {
+            "CKNT": [m["pass"], s["clock"]],
+            "CKPB": [m["pass"], s["clock"]],
+            "CKNB": [m["CKNB"], m["clock"]],
+            "CKPT": [m["CKPT"], m["clock"]],
+            "D":    [m["D"], s["D"]],
+            "S3":   s["S3"],
+            "S4":   s["S4"],
+        }),
+    ]
 
 
 def layout(rules, frame):
-    """(shapes, labels) of the whole slice. The slice is wider than LU.a and LU.b allow from a tie outside
-    it, so it carries an ntap1 and a ptap1 under its rails, edge to edge as the tap slice does."""
-    row, pins = build(rules, frame)
-    for net, column in pins.items():
-        pin_column(row, column, net)
-    shapes, labels = cmos_slice(row, frame)
-    shapes += primitives.tie(rules, frame, row.width, "ntap1") + primitives.tie(rules, frame, row.width, "ptap1")
-    return shapes, labels
+    """(shapes, labels) of the linear placement: the halves side by side in one row."""
+    return synth.linear(sys.modules[__name__], rules, frame)
 
 
-def pin_column(row, name, net):
-    """Mark an output strap as the pin."""
-    column = row.column(name)
-    straps = [shape for shape in column.shapes if shape.layer == "Metal1" and shape.net == net]
-    strap = max(straps, key=lambda shape: shape.box.height())
-    column.shapes.append(Shape("Metal1.pin", strap.box, net))
-    column.labels.append(Label("Metal1.text", net, 0, row.plan.ml))
+def pin(row, name, net):
+    """An output's pin on its tallest strap, labelled in the middle lane."""
+    synth.mark_pin(row, name, net, row.plan.ml)

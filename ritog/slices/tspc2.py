@@ -2,10 +2,11 @@
 # tspc2.py  True single-phase clock toggle divider
 # ==============================================================
 
-from ritog.draw import primitives
-from ritog.draw.route import Router
-from ritog.draw.row import Row, cmos_slice
-from ritog.draw.shapes import Label, Shape
+import sys
+
+from ritog import synth
+from ritog.draw.shapes import box
+from ritog.synth import Half
 
 NAME = "ritog_tspc2"
 
@@ -22,7 +23,8 @@ SIZES = {
 }
 
 
-# Links left to the lane router, in the order routed
+# Nets left to the lane router, one link at a time in this order; a link
+# whose ends lie in both halves joins them
 LINKS = [
     ("B",   "m_c5", "s_g1"),
     ("X1",  "m_c3", "m_c7"),
@@ -32,6 +34,10 @@ LINKS = [
     ("B",   "m_c2", "m_c5"),
     ("F",   "m_g3", "m_g6"),
 ]
+
+# The slave's gates that a link takes when the slave is turned above the
+# master, so that the links keep the master's order
+FAR = {"s_g0": "s_g3", "s_g1": "s_g2"}
 
 
 def wider(*pairs):
@@ -90,10 +96,10 @@ def clock_buffer(row):
 
 
 # --------------------------------------------------------------
-# Master and slave halves
+# Master and slave stages
 # --------------------------------------------------------------
 
-def master(row):
+def master_stages(row):
     """Stages 1 and 2 interleaved in seven gate columns.
 
     The PMOS of stage 1 (MP1, MP2) and the NMOS of stage 2 (MN2, MN3) share
@@ -139,7 +145,7 @@ def master(row):
     row.wire("Metal1", "ML", "CKI", "m_g0", "m_g2")
 
 
-def slave(row):
+def slave_stage(row):
     """Stage 3: MP4 over MN5 on B, with MN4 on CKI alone at each end.
 
     The two NMOS ends and the two PMOS drains of F are joined by Metal1 in
@@ -194,38 +200,52 @@ def outputs(row):
 
 
 # --------------------------------------------------------------
-# Linear placement
+# Halves
 # --------------------------------------------------------------
 
-def build(rules, frame):
-    """The row of ritog_tspc2: clock buffer, master half, slave half, outputs."""
-    row = Row(NAME, rules, frame)
+def master(row):
+    """Clock buffer and stages 1 and 2."""
     clock = clock_buffer(row)
-    master(row)
+    master_stages(row)
     row.wire("Metal2", "ML", "CKI", clock, "m_g0")
-    slave(row)
-    pins = outputs(row)
-    row.wire("Metal2", "TL", "F", "m_g6", "s_c4")
+    return Half({"F": "m_g6"})
 
-    # One link at a time, in the order of LINKS
-    for net, first, last in LINKS:
-        Router(row).route({net: [first, last]})
-    return row, pins
+
+def slave(row):
+    """Stage 3 and the output buffers."""
+    slave_stage(row)
+    return Half({"F": "s_c4"}, outputs(row))
+
+
+def joins(master_, slave_, rotated=False):
+    """F on Metal2 in TL from the master's MP1 gate over the slave's straps of F to its last one, then the
+    links of LINKS. Turned above the master, the slave's straps of F keep their wire in TL, and the link
+    of F takes the first one, which then lies over the master's MP1 gate."""
+    if not rotated:
+        steps = [("wire", "Metal2", "TL", "F", master_.columns["F"], slave_.columns["F"])]
+        return steps + [("route", {net: [first, last]}) for net, first, last in LINKS]
+    steps = [("wire", "Metal2", "TL", "F", "s_c0", slave_.columns["F"]),
+             ("wire", "Metal2", "TL", "F", master_.columns["F"], "s_c0")]
+    return steps + [("route", {net: [first, FAR.get(last, last)]}) for net, first, last in LINKS]
 
 
 def layout(rules, frame):
-    """(shapes, labels) of the whole slice, with a pin on one strap of each output.
+    """(shapes, labels) of the linear placement: the halves side by side in one row, with a pin on one
+    strap of each output."""
+    return synth.linear(sys.modules[__name__], rules, frame)
 
-    A PMOS at one end of the slice lies more than LU.a allows from a tap
-    beyond the other end, so the slice carries an ntap1 and a ptap1 under
-    its rails, edge to edge as ritog_tff2 does."""
-    row, pins = build(rules, frame)
-    for net, name in pins.items():
-        column = row.column(name)
-        strap = max((shape for shape in column.shapes if shape.layer == "Metal1" and shape.net == net),
-                    key=lambda shape: shape.box.height())
-        column.shapes.append(Shape("Metal1.pin", strap.box, net))
-        column.labels.append(Label("Metal1.text", net, 0, (strap.box.bottom + strap.box.top) // 2))
-    shapes, labels = cmos_slice(row, frame)
-    shapes += primitives.tie(rules, frame, row.width, "ntap1") + primitives.tie(rules, frame, row.width, "ptap1")
-    return shapes, labels
+
+# Metal1 track that an output's strap reaches, so that the router has a
+# second access point above the one next to the VSS rail
+PIN_TRACK = 3
+
+
+def pin(row, name, net):
+    """An output's pin on its tallest strap, raised to the Metal1 track PIN_TRACK, labelled at its middle."""
+    column = row.column(name)
+    straps = [shape for shape in column.shapes if shape.layer == "Metal1" and shape.net == net]
+    strap = max(straps, key=lambda shape: shape.box.height())
+    top = row.frame.m1_track_y(PIN_TRACK) + row.rules.m1_width // 2
+    if strap.box.top < top:
+        strap.box = box(strap.box.left, strap.box.bottom, strap.box.right, top)
+    synth.mark_pin(row, name, net)

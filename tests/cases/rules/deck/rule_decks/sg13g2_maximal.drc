@@ -10,3 +10,4 @@ def output(*args)
 end
 Metal2.enclosing(Via1, 0.05.um).output("M2.c1", "Min. Metal2 endcap enclosure of Via1 = 0.05")
 Metal3.enclosing(Via2, 0.05.um).output("M3.c1", "Min. Metal3 endcap enclosure of Via2 = 0.05")
+Metal4.enclosing(Via3, 0.05.um).output("M4.c1", "Min. Metal4 endcap enclosure of Via3 = 0.05")
