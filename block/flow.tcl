@@ -56,7 +56,26 @@ make_tracks Metal5    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.42
 make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
 make_tracks TopMetal2 -x_offset 2.0  -x_pitch 4.0  -y_offset 2.0  -y_pitch 4.0
 
-tapcell -distance $tap_distance -tapcell_master ritog_tap -endcap_master ritog_endcap
+# Rotated dividers, fixed before placement. A block of two rows has VSS on
+# both edges, so its corner lies on an even row, whose bottom rail is VSS.
+# Both sit between the TopMetal1 straps, away from their via stacks.
+proc place_block {name sites rows} {
+    global core_x0 core_y0 site_width row_height
+    if {$rows % 2} {
+        error "$name starts on row $rows, where the rail is VDD"
+    }
+    place_inst -name $name -orientation R0 -status FIRM \
+        -location [list [expr {$core_x0 + $sites * $site_width}] [expr {$core_y0 + $rows * $row_height}]]
+}
+
+place_block rotated_stage      36 8
+place_block fast_rotated_stage 44 2
+
+# With no halo, an end cap is set against each side of a block. pdngen stops
+# the follow-pins 0.44 um short of a block's rails, and the end caps' own
+# rails close that gap.
+tapcell -distance $tap_distance -tapcell_master ritog_tap -endcap_master ritog_endcap \
+    -halo_width_x 0 -halo_width_y 0
 
 source $block_dir/pdn.tcl
 pdngen

@@ -2,13 +2,14 @@
 // ritog_block.v  Routed test block beside kit cells
 // ==============================================================
 
-module ritog_block (clk, q2, q4, q8, fast_q, ref_q);
+module ritog_block (clk, q2, q4, q8, fast_q, ref_q, rotated_q, fast_rotated_q);
   input  clk;
-  output q2, q4, q8, fast_q, ref_q;
+  output q2, q4, q8, fast_q, ref_q, rotated_q, fast_rotated_q;
 
   wire clk_buffered;
   wire stage1_q, stage2_q, stage3_q;
   wire stage2_clk, stage3_clk, tspc_q;
+  wire rotated_stage_q, fast_rotated_stage_q;
   wire tie_high, kit_feedback, kit_q;
 
   sg13g2_buf_4 clock_buffer (.A(clk), .X(clk_buffered));
@@ -35,6 +36,15 @@ module ritog_block (clk, q2, q4, q8, fast_q, ref_q);
   sg13g2_buf_1 out2 (.A(stage1_q), .X(q2));
   sg13g2_buf_1 out4 (.A(stage2_q), .X(q4));
   sg13g2_buf_1 out8 (.A(stage3_q), .X(q8));
+
+  // ------------------------------------------------------------
+  // Rotated dividers, placed as two-row blocks on the same clock
+  // ------------------------------------------------------------
+
+  ritog_tff2_rot  rotated_stage      (.CLK(clk_buffered), .Q(rotated_stage_q),      .QN());
+  ritog_tspc2_rot fast_rotated_stage (.CLK(clk_buffered), .Q(fast_rotated_stage_q), .QN());
+  sg13g2_buf_1 out_rotated      (.A(rotated_stage_q),      .X(rotated_q));
+  sg13g2_buf_1 out_fast_rotated (.A(fast_rotated_stage_q), .X(fast_rotated_q));
 
   // ------------------------------------------------------------
   // Kit reference: the kit's flip-flop fed back on itself

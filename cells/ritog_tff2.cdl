@@ -18,11 +18,12 @@ MP_CK2B CKPB CKNT VDD VDD sg13_lv_pmos w=1.80u l=0.13u ng=2
 MN_CK2T CKPT CKNT VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2
 MP_CK2T CKPT CKNT VDD VDD sg13_lv_pmos w=1.80u l=0.13u ng=2
 
-* master latch, transparent while CLK is high
+* master latch, transparent while CLK is high; its keeper's NMOS is 5/3 of the
+* slave's, so that the latch settles with MB high as VDD ramps
 MN_M_PASS MA CKPB D VSS sg13_lv_nmos w=1.50u l=0.13u ng=3
 MP_M_PASS MA CKNT D VDD sg13_lv_pmos w=2.25u l=0.13u ng=3
-MN_M_HOLDC MA CKNB M_XN VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-MN_M_HOLDD M_XN MB VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+MN_M_HOLDC MA CKNB M_XN VSS sg13_lv_nmos w=0.50u l=0.13u ng=1
+MN_M_HOLDD M_XN MB VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1
 MP_M_HOLDC MA CKPT M_XP VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 MP_M_HOLDD M_XP MB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
 MN_M_FWD MB MA VSS VSS sg13_lv_nmos w=1.80u l=0.13u ng=3

@@ -11,7 +11,8 @@ and routed by OpenROAD with Tcl of this project (``block/flow.tcl``) on the
 files of the ``ihp-sg13g2`` platform of OpenROAD-flow-scripts under
 ``$FLOW_HOME``. It reads the kit's typical Liberty and the library's committed
 one (``lib/ritog_typ_1p20V_25C.lib``). Its netlist, ``block/ritog_block.v``, is written by hand.
-The instances it holds are given in the table below.
+The ``QN`` pins of the dividers are left open. The instances it holds are
+given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -28,12 +29,18 @@ The instances it holds are given in the table below.
    * - ``fast_stage``
      - ``ritog_tspc2``
      - the TSPC divider, clocked from ``clock_buffer`` beside the chain
+   * - ``rotated_stage``
+     - ``ritog_tff2_rot``
+     - the static divider as a block of two rows, clocked from ``clock_buffer``
+   * - ``fast_rotated_stage``
+     - ``ritog_tspc2_rot``
+     - the TSPC divider as a block of two rows, clocked from ``clock_buffer``
    * - ``stage2_buffer``, ``stage3_buffer``
      - ``sg13g2_buf_4``
      - clock stages 2 and 3 from the Q before, whose ``max_capacitance`` (10 fF) is under a divider's CLK pin (14.5 fF)
-   * - ``out2``, ``out4``, ``out8``, ``out_fast``, ``out_ref``
+   * - ``out2``, ``out4``, ``out8``, ``out_fast``, ``out_rotated``, ``out_fast_rotated``, ``out_ref``
      - ``sg13g2_buf_1``
-     - drive the output ports ``q2``, ``q4``, ``q8``, ``fast_q`` and ``ref_q``
+     - drive the output ports ``q2``, ``q4``, ``q8``, ``fast_q``, ``rotated_q``, ``fast_rotated_q`` and ``ref_q``
    * - ``kit_reference``
      - ``sg13g2_dfrbp_1``
      - the kit reference divider, ``Q_N`` wired to ``D`` by the net ``kit_feedback``
@@ -42,7 +49,7 @@ The instances it holds are given in the table below.
      - holds ``RESET_B`` of the kit reference high
    * - inserted by ``tapcell``
      - ``ritog_tap``, ``ritog_endcap``
-     - a tap every 36 um along each row, an end cap at both ends of every row
+     - a tap every 36 um along each row, an end cap at both ends of every row and against both sides of each rotated block
    * - inserted by ``filler_placement``
      - ``ritog_fill4``, ``ritog_fill2``, ``ritog_fill1``
      - fill in every gap
@@ -75,15 +82,63 @@ on the 0.48 um site grid, so the block sets its own.
 ``block/pdn.tcl`` is the block's power grid. It sources the platform's
 ``pdn.tcl`` (a TopMetal1 and TopMetal2 ring of 5 um straps, Metal1 rails along
 every row, and 2.2 um TopMetal1 and TopMetal2 straps at a 75.6 um pitch from
-13.6 um), and is the place where the divider column's own grid will be added
-once the column is placed as a macro. The strap set needs a core of at least
+13.6 um). In this die the TopMetal1 straps lie at x = 32.66 um to 34.86 um
+(VSS) and 70.46 um to 72.66 um (VDD). The strap set needs a core of at least
 53.6 um in each direction (13.6 um offset and 40 um of straps), below which
 ``pdngen`` stops with PDN-0185. The via stacks from the rails to TopMetal1 keep
 their Metal2 and Metal3 within 0.145 um of the rail's centre line, and the
 lanes BL and TL of a CMOS slice end 0.405 um from it, so a slice placed under
 a strap keeps 0.26 um from the stack, above Mn.b (0.21 um).
 
-3 Flow
+3 Rotated blocks
+================
+
+``ritog_tff2_rot`` (21.12 um by 7.56 um) and ``ritog_tspc2_rot`` (12.96 um by
+7.56 um) are blocks of two rows (LEF class BLOCK) that tie their own wells.
+Their Metal1 rails are 0.44 um wide and run across the full width, VSS on the
+bottom and top edges and VDD on the middle line, as in a row placed R0 with a
+row placed MX above it. The block's rows alternate in the same way from row 0
+(R0, VSS at the bottom), so every even row starts on a VSS rail. Each block is
+therefore placed in R0 with its lower left corner on an even row and on the
+0.48 um site grid. ``block/flow.tcl`` fixes both (status FIRM) before the taps
+are inserted, and stops on an odd row. Their places are given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Cell
+     - Lower left corner
+     - Die coordinates
+   * - ``rotated_stage``
+     - ``ritog_tff2_rot``
+     - site 36, row 8
+     - 37.44 um, 49.14 um
+   * - ``fast_rotated_stage``
+     - ``ritog_tspc2_rot``
+     - site 44, row 2
+     - 41.28 um, 26.46 um
+
+Both blocks lie between the two TopMetal1 straps, so that no via stack from
+a rail to TopMetal1 is built beside their own Metal2 to Metal4 wiring. They
+lie at least 26 um inside the die's edges, where the pins are placed.
+
+``tapcell`` runs with no halo. It cuts the rows that a block covers, and sets
+an end cap against each side of the block, whose ``ntap1`` and ``ptap1`` then
+tie the wells of the cut rows next to the block. The rows below and above run
+on, and their rails lie on the block's bottom and top rails.
+
+``pdngen`` takes a block's pins as obstructions, and ends each Metal1
+follow-pin 0.44 um short of the block. The end cap's own rails (0.96 um long)
+cover that gap and abut the block's rails, so in the merged GDS every rail of
+a block is one Metal1 shape with the follow-pin on the same line, and a block
+needs no grid of its own. A macro grid (``define_pdn_grid -macro``) cannot
+join them, because ``add_pdn_connect`` places vias between two layers only,
+and a strap over a block would cross its inner wiring. A rail left apart would
+show in LVS of the merged block as a supply net of its own.
+
+4 Flow
 ======
 
 ``make block`` runs the flow in one run folder, ``build/block``, which it
@@ -122,7 +177,7 @@ a cell as an empty dummy, and mirrored rows then land one row too low.
 schematics. Both files are named under ``[routed]`` in ``signoff/ritog.toml``.
 Nothing that the flow writes is committed.
 
-4 Kit reference wire
+5 Kit reference wire
 ====================
 
 The net ``kit_feedback`` is the wire that the router gives the kit's
@@ -141,12 +196,16 @@ which Magic uses for the library's cells too. ``make block`` fails when the two 
 more than a factor of 1.5. ``make docs`` copies the report into
 ``doc/kit_reference_wire.rst``.
 
-5 Results
+6 Results
 =========
 
-The figures below come from ``make block`` at commit 1a10250 (``make docs``),
-run on a machine of 8 cores, where the whole target took about 24 s. The
-block holds 462 instances, and the table gives them by cell.
+The figures below come from the block target at commit 464cf04 with changes,
+2026-12-21, run on a machine of 8 cores, where it took about 11 s. It was run
+as ``make -o verilog block``, because the committed Liberty did not yet hold
+the rotated cells and ``ritog verilog`` stops without them. The flow reads that
+Liberty too, so OpenSTA sees the clock on the ``CLK`` pins of both rotated
+blocks but finds no timing arcs in them. The block holds 434 instances, and
+the table gives them by cell.
 
 .. list-table::
    :header-rows: 1
@@ -155,19 +214,21 @@ block holds 462 instances, and the table gives them by cell.
      - Instances
    * - ``ritog_tff2``, ``ritog_tspc2``
      - 3, 1
+   * - ``ritog_tff2_rot``, ``ritog_tspc2_rot``
+     - 1, 1
    * - ``ritog_tap``
-     - 25
+     - 28
    * - ``ritog_endcap``
-     - 30
+     - 38
    * - ``ritog_fill4``, ``ritog_fill2``, ``ritog_fill1``
-     - 347, 28, 18
+     - 301, 37, 12
    * - ``sg13g2_dfrbp_1``, ``sg13g2_buf_4``, ``sg13g2_buf_1``, ``sg13g2_tiehi``
-     - 1, 3, 5, 1
+     - 1, 3, 7, 1
 
 The die is 100.80 um by 94.50 um, of which the core takes 3429 um2, its logic
-cells 577 um2 and its taps and end caps 200 um2 more. The router left no
-violation and 457 um of signal wire. The kit reference's feedback wire is
-11.04 um of Metal3 with four vias, 0.92 fF and 40.9 Ohm from ``Q_N`` to ``D``
-(``doc/kit_reference_wire.rst``). ``signoff run signoff/ritog.toml`` passed its
-check ``routed`` on the block of the same cells in ``make test`` at commit
-7718233, with the kit's DRC deck and LVS clean.
+cells 849 um2 (the two rotated blocks 258 um2 of it) and its taps and end caps
+240 um2 more. The router left no violation and 666 um of signal wire. The kit
+reference's feedback wire is 11.04 um of Metal3 with four vias, 1.13 fF and
+41.0 Ohm from ``Q_N`` to ``D``. ``signoff run signoff/ritog.toml --only routed``
+passed on this block with 11 of 11 items, the kit's DRC deck clean and LVS
+matching 256 devices.

@@ -279,3 +279,76 @@ come from bisections of the divide bench on the extracted netlist of commit
 83c69be, the others from single runs of the bench on that of commit a35c2cb,
 which differs only in which output inverter drives Q. The rates are
 given in ``doc/characterisation.rst``, Section 6.
+
+The output straps of Q and QN reach the Metal1 track at y = 1.26 um, so that
+each pin covers three track crossings (0.42, 0.84 and 1.26 um) and the router
+has a second usable access point above the one next to the VSS rail (case 43
+of the design review). The straps were extended in ``ritog/slices/tspc2.py``
+(``PIN_TRACK``), and the cell was extracted and characterised again.
+
+6 Placements
+============
+
+A divider is drawn as a master half and a slave half, each a function of its
+slice module (``master`` and ``slave``) that draws its columns and wires into
+a row. ``joins`` names the lane wires and routed nets that join the halves.
+``ritog/synth.py`` places the halves in two ways.
+
+- The linear placement puts both halves in one row, the slave right of the
+  master, and draws the joins as lane wires and routed nets of that row. It is
+  the row cell ``ritog_tff2`` or ``ritog_tspc2``. Rebuilt through the
+  synthesiser, both cells were compared with the GDS drawn before it by
+  KLayout's ``LayoutDiff`` at commit b272df7, and both were identical.
+  ``ritog_tspc2`` then changed by its output straps (Section 5).
+- The rotated placement puts the master in a lower row and the slave in an
+  upper row, turned by 180 degrees, so that the rows share the VDD rail. The
+  slave's terminals then lie over the master's in the same order, and every
+  join whose ends lie in both rows becomes a link that crosses the shared rail.
+  It is the block ``ritog_tff2_rot`` or ``ritog_tspc2_rot``.
+
+A link is drawn as a stub in each row, from the terminal's highest free end up
+to the shared rail, and a jog along the rail's centre line between the two
+stubs. A stub takes the lowest metal that is free in its column from that end
+up (Metal2, then Metal3 over a via stack, then Metal4, which no row uses), and
+both stubs of a link take the same metal where both columns allow it, so that
+the link needs no via over the rail. The synthesiser tries every offset of
+one row against the other in steps of a site and keeps the one with the
+shortest jogs that leaves no wire of another net, and no notch of its own net,
+closer than its metal's spacing. A jog that needs a via is either zero or at
+least 0.61 um long, so that its two vias never merge. Each row of a block is
+closed by ``ritog_endcap`` at both ends (mirrored at the right end, and turned
+with the row in the upper row), carries the half's own ties under its rails
+from edge to edge, and is squared to the block's width by fill. The block
+draws its own three rails (VSS, VDD, VSS) across its width and its outline.
+
+The rotated placements are blocks (LEF ``CLASS BLOCK``, ``row = false`` in
+``signoff/ritog.toml``), which ``signoff`` judges alone with their wells tied
+inside, and the routed block places them as macros. A double-height row cell
+was not tried. The blocks are given in the table below, with widths from the
+drawn layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Width
+     - Height
+     - Area
+     - Links between the halves
+   * - ``ritog_tff2_rot``
+     - 44 sites, 21.12 um
+     - 2 rows, 7.56 um
+     - 159.67 um2
+     - MB, D, CKNB, CKPT, CKNT, CKPB
+   * - ``ritog_tspc2_rot``
+     - 27 sites, 12.96 um
+     - 2 rows, 7.56 um
+     - 97.98 um2
+     - F, B, CKI
+
+The static divider's clock buffer stays in its master half, so its four clock
+phases cross the rail beside MB and D. The master's keeper and the slave's
+transmission gate share CKNB and CKPT, and the master's transmission gate and
+the slave's keeper share CKNT and CKPB, so each pair of phases crosses in one
+column. The drawn lengths, the extracted capacitance of each link and the
+rates of both placements are given in ``doc/placements.rst``.

@@ -17,6 +17,7 @@ SIZES = {
     "master_pass": (500, 750, 3),
     "slave_pass":  (375, 900, 4),
     "keep":        (300, 450, 1),
+    "master_keep": (500, 450, 1),
     "forward":     (600, 900, 3),
     "feedback":    (500, 750, 2),
     "stage":       (500, 750, 2),
@@ -105,7 +106,7 @@ def jog(row, column, net, first, last):
     row.dogleg(column, net, first, last, dx=row.column(column).ends[first][0])
 
 
-def latch(row, prefix, pass_size, data, inner, out, clocks):
+def latch(row, prefix, pass_size, data, inner, out, clocks, keep=SIZES["keep"]):
     """Transmission gate, keeper and forward inverter of one latch. clocks: the gates of the
     transmission gate's NMOS and PMOS, then of the keeper's NMOS and PMOS.
 
@@ -115,7 +116,7 @@ def latch(row, prefix, pass_size, data, inner, out, clocks):
     gates in P1 and out comes back to the keeper in N1."""
     pass_n, pass_p, keep_n, keep_p = clocks
     gates, data_columns, inner_columns = transmission(row, f"{prefix}t_", pass_size, data, inner, pass_n, pass_p)
-    row.widths(*SIZES["keep"][:2])
+    row.widths(*keep[:2])
     clock_gate = f"{prefix}k_clock"
     row.gate(clock_gate, keep_n, keep_p, pads=[("n", "BL", 0, True), ("p", "TL", 0, True)])
     row.contact(f"{prefix}k_stack", INTERNAL, INTERNAL)
@@ -181,7 +182,8 @@ def master(row):
     clocked as the slave's transmission gate, so CKNB and CKPT come down to it from N1 and P2, and the
     lanes BL and TL stay free for the wires that carry them on."""
     outputs, buffer_gate = clock_buffer(row)
-    latch_ = latch(row, "m_", SIZES["master_pass"], "D", "MA", "MB", ("CKPB", "CKNT", "CKNB", "CKPT"))
+    latch_ = latch(row, "m_", SIZES["master_pass"], "D", "MA", "MB", ("CKPB", "CKNT", "CKNB", "CKPT"),
+                   SIZES["master_keep"])
     row.wire("Metal2", "TL", "CKNT", outputs["CKNT"][-1], latch_["pass"][0])
     row.wire("Metal2", "BL", "CKPB", outputs["CKPB"][0], latch_["pass"][0])
     jog(row, latch_["clock"], "CKNB", "BL", "N1")

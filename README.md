@@ -20,12 +20,12 @@ each divider with `signoff extract` and characterises it at both core corners
 (`doc/characterisation.rst`) where `build/lib` is missing or older than the
 netlists, the LEF, the characteriser, the sign-off configuration or the stamp
 of the kit's models and ngspice, and `make signoff` does the same first. The searches for `min_period` and
-`min_pulse_width` start from the committed Liberty. `make rate` runs the rate search of
-`ritog_tff2` at the typical corner and fails when its second path, 1/(tCQ +
-tsu), lies more than 1.5 times away. `ritog bench divide_tff2` and `ritog bench
-divide_tspc2` are the divide benches that `signoff` runs for the
-specification's rows, and they run alone as well (`--rate`, `--slew`,
-`--from-state`). `make refresh` copies the rebuilt LEF and Liberty
+`min_pulse_width` start from the committed Liberty. `make rate` runs the rate searches of
+`ritog_tff2` and `ritog_tspc2` at the typical corner and fails when a second
+path, 1/(tCQ + tsu), lies more than 1.5 times away. `ritog bench divide_tff2`,
+`divide_tspc2`, `divide_tff2_rot` and `divide_tspc2_rot` are the divide benches
+that `signoff` runs for the specification's rows, and they run alone as well
+(`--rate`, `--slew`, `--from-state`). `make refresh` copies the rebuilt LEF and Liberty
 over the committed ones and writes `verilog/ritog.v` from the committed typical
 Liberty. `make block` places and routes the test block of `doc/block.rst` and
 writes the report of the kit reference's feedback wire, and `make docs` copies
@@ -62,7 +62,8 @@ which lists every unmet figure and every part of the plan not built yet.
 | `ritog/derived.py` | every drawn dimension, derived from the table |
 | `ritog/frame.py` | the slice frame and its routing lanes |
 | `ritog/draw/` | primitives and the column compactor |
-| `ritog/slices/` | one generator a slice |
+| `ritog/slices/` | one generator a slice; a divider's as its master and slave halves |
+| `ritog/synth.py` | the linear and rotated placements of the dividers' halves |
 | `ritog/views/` | the LEF, Liberty and Verilog writers |
 | `ritog/characterise/` | corners, ngspice runs, waveform measurements and the divider's characterisation |
 | `ritog/wire.py` | the report of a routed net's parasitics against a hand estimate |
