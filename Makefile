@@ -19,7 +19,7 @@ RUN        = make block at $(COMMIT)
 step = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; \
        echo "step $(1): $$(( $$(date +%s) - start )) s"
 
-.PHONY: all gds lef extract lib liberty rate verilog views rules block docs refresh unit signoff pending test clean
+.PHONY: all gds lef extract lib liberty rate placements verilog views rules block docs refresh unit signoff pending test clean
 
 all: views lib block
 
@@ -80,6 +80,13 @@ rate: extract
 	rm -rf build/rate
 	$(PYTHON) -m ritog rate ritog_tff2
 	$(PYTHON) -m ritog rate ritog_tspc2
+
+# Linear and rotated placements of each divider compared in doc/placements.rst:
+# sizes, links, an RC extraction of their own in build/extracted_rc and the
+# rate searches at both corners, on 4 workers. Kept out of make test.
+placements: extract
+	rm -rf build/placements build/extracted_rc
+	$(PYTHON) -m ritog placements --signoff $(SIGNOFF) --cores 4 --run "make placements at $(COMMIT)"
 
 # Rebuilt views copied over the committed ones, Liberty first since the
 # Verilog model reads it

@@ -44,10 +44,10 @@ MP_S_FWD S2 S1 VDD VDD sg13_lv_pmos w=2.70u l=0.13u ng=3
 MN_FB D S2 VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=2
 MP_FB D S2 VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=2
 
-* well and substrate ties under the three rails, each as wide as the block
-XW0 VDD VDD ntap1 w=0.3u l=20.64u
-XS0 VSS VSS ptap1 w=0.3u l=20.64u
-XS1 VSS VSS ptap1 w=0.3u l=20.64u
+* well and substrate ties under the three rails, given the block's width
+XW0 VDD VDD ntap1 w=0.3u l=21.12u
+XS0 VSS VSS ptap1 w=0.3u l=21.12u
+XS1 VSS VSS ptap1 w=0.3u l=21.12u
 
 * output buffers from S2 alone, off the loop
 MN_S3 S3 S2 VSS VSS sg13_lv_nmos w=1.00u l=0.13u ng=2

@@ -150,8 +150,8 @@ empties first. The steps are given in the table below.
    * - Step
      - Tool
      - Writes
-   * - floorplan, taps and end caps, power grid, pins, global and detailed placement, fill
-     - OpenROAD (``tapcell``, ``pdngen``, ``global_placement``, ``detailed_placement``, ``filler_placement``)
+   * - floorplan, rotated blocks, taps and end caps, power grid, pins, global and detailed placement, fill
+     - OpenROAD (``place_inst``, ``tapcell``, ``pdngen``, ``global_placement``, ``detailed_placement``, ``filler_placement``)
      -
    * - global and detailed routing, which must leave no violation
      - OpenROAD (``global_route``, ``detailed_route``)
@@ -199,13 +199,12 @@ more than a factor of 1.5. ``make docs`` copies the report into
 6 Results
 =========
 
-The figures below come from the block target at commit 464cf04 with changes,
-2026-12-21, run on a machine of 8 cores, where it took about 11 s. It was run
-as ``make -o verilog block``, because the committed Liberty did not yet hold
-the rotated cells and ``ritog verilog`` stops without them. The flow reads that
-Liberty too, so OpenSTA sees the clock on the ``CLK`` pins of both rotated
-blocks but finds no timing arcs in them. The block holds 434 instances, and
-the table gives them by cell.
+The figures below come from ``make block`` at commit 505ab64 with changes,
+2026-12-21, run on a machine of 8 cores, where the whole target took about
+12 s. With a clock defined on the port ``clk``, OpenSTA finds the ``CLK``
+pins of both rotated blocks on the net ``clk_buffered`` as register clock
+pins, with their arcs from the committed Liberty. The block holds 434
+instances, and the table gives them by cell.
 
 .. list-table::
    :header-rows: 1

@@ -329,13 +329,13 @@ was found while the slice was drawn.
    * - 42
      - The TSPC rate has no second path: ``ritog rate ritog_tspc2`` needs ``--search-only``, and the plan asks 1/(tCQ + tsu) of every CMOS divider. F's pull-down goes through MN4 to X3, so opening the loop takes moving the gates of MP1 and MN1, which ``open_loop`` does not do.
      - minor
-     - Open.
-     - Pending row ``plan:open:tspc2_second_path``. Later step 7: the datasheet's rate searches.
+     - Fixed. The TSPC's loop is cut at the master's input: the gates of MP1 and MN1 move to a net of their own that the setup run drives, while the slave still drives F and the output buffers. ``make rate`` checks both dividers.
+     - ``make rate`` (ritog_tspc2 within 1.5), unit tests of ``tests/test_second_path.py``.
    * - 43
      - The pins of Q and QN reach only the Metal1 track crossings at y 0.42 and 0.84 um, and a Via1 at 0.42 um brings Metal1 within 0.095 um of the VSS rail (M1.b, M1.e), so each output has one usable access point.
      - minor
-     - Open. The output straps are to reach y 1.26 um.
-     - Check routed reaches both pins in the block. Pending row ``plan:open:tspc2_access_points``.
+     - Fixed. The output straps reach the Metal1 track at y 1.26 um in both placements (``PIN_TRACK`` in ``ritog/slices/tspc2.py``).
+     - Check routed reaches both pins in the block; unit test ``test_tspc_outputs_reach_a_second_access_point`` counts three crossings in both placements.
    * - 44
      - The lane router drew a link from the nearest end of a terminal at drawing time, which an earlier link of the same net could have added, instead of the end that its search had reserved, so a pad could land on another net's cell.
      - moderate

@@ -350,5 +350,18 @@ The static divider's clock buffer stays in its master half, so its four clock
 phases cross the rail beside MB and D. The master's keeper and the slave's
 transmission gate share CKNB and CKPT, and the master's transmission gate and
 the slave's keeper share CKNT and CKPB, so each pair of phases crosses in one
-column. The drawn lengths, the extracted capacitance of each link and the
+column. Both halves contact their NMOS clock gates in lane BL, which the turn
+puts at the block's outer edges, so CKNB (Metal3) and CKPB (Metal4) run the
+height of both rows, from y = 0.96 and 0.36 um to 7.20 um. The links from
+lane TL next to the rail (CKNT and CKPT, and F in ``ritog_tspc2_rot``) are
+1.7 to 1.9 um long along their centre lines.
+
+The two placements have the same circuit but not the same drawn halves. The
+stubs are columns' shapes, so the compactor places the columns of a half
+differently in the two placements (38 of the static slave's 45 columns move by
+up to 0.32 um), and each row of a block routes only its own nets, so a net
+inside a half can take another lane (X1 of ``ritog_tspc2`` runs on Metal3 in
+the row cell and on Metal2 in the block). The extracted capacitance and the
+junction areas of nets inside the halves therefore differ between the
+placements as well (case 64 of the design review). The drawn lengths, the extracted capacitance of each link and the
 rates of both placements are given in ``doc/placements.rst``.

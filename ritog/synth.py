@@ -283,6 +283,14 @@ def link_shapes(rules, link, master_x, slave_x, height, jog):
     return shapes
 
 
+def jog_allowed(rules, link, master_x, slave_x, jog):
+    """A jog that needs a via at either end is zero or at least two wires and a space long, so that the
+    vias at its ends never merge."""
+    vias = link.master.layer != link.slave.layer or (
+        master_x != slave_x and jog not in (link.master.layer, link.slave.layer))
+    return not (vias and 0 < abs(master_x - slave_x) < 2 * rules.m2_width + rules.m2_space)
+
+
 def clashes(rules, new, others):
     """Whether a shape of new lies closer than its layer's space to a shape of another net in others, or
     leaves a notch under that space with the shapes of its own net around it."""
@@ -316,8 +324,10 @@ def clashes(rules, new, others):
 
 def rotated(module, rules, frame):
     """Two rows: the master below and the slave above, turned by 180 degrees so that the rows share the
-    VDD rail and the links between the halves cross it as short vertical wires. Each row ends in an
-    end cap at both sides, and fill squares the shorter row."""
+    VDD rail and every link between the halves crosses it as a vertical wire in each row, from its
+    terminal to the rail, with a jog along the rail between them. A link from a lane near the rail is
+    short, and one from a lane at the outer edge runs the row's height. Each row ends in an end cap at
+    both sides, and fill squares the shorter row."""
     height, site = frame.height, frame.site
     halves = {"master": module.master, "slave": module.slave}
     rows = {side: Row(f"{module.NAME}_{side}", rules, frame) for side in halves}
@@ -369,9 +379,7 @@ def rotated(module, rules, frame):
             slave_x = slave_at + slave_row.width - (slave_row.column(link.slave.column).x + link.slave.x)
             cost += abs(master_x - slave_x)
             for jog in JOG_LAYERS:
-                vias = master_x != slave_x and jog not in (link.master.layer, link.slave.layer) \
-                    or link.master.layer != link.slave.layer
-                if vias and 0 < abs(master_x - slave_x) < 2 * rules.m2_width + rules.m2_space:
+                if not jog_allowed(rules, link, master_x, slave_x, jog):
                     continue
                 shapes = link_shapes(rules, link, master_x, slave_x, height, jog)
                 if not clashes(rules, shapes, lower + upper + placed):

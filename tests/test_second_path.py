@@ -202,3 +202,23 @@ def test_rate_of_the_tspc_fails_past_the_factor(monkeypatch, capsys):
 def test_rate_says_where_the_setup_lies_at_the_bottom(monkeypatch, capsys, setup, bound):
     status, printed = rate_run(monkeypatch, capsys, 7.1e9, setup)
     assert status == 0 and ("bottom of its search" in printed.out) == bound
+
+
+# --------------------------------------------------------------
+# Delays and setups paired by the sense of the data
+# --------------------------------------------------------------
+
+@pytest.mark.parametrize("rise, fall, setup_rise, setup_fall, pair", [
+    (130e-12, 100e-12, 1e-12, 5e-12, (130e-12, 1e-12)),
+    (100e-12, 130e-12, 5e-12, 1e-12, (130e-12, 1e-12)),
+    (130e-12, 120e-12, 1e-12, 20e-12, (120e-12, 20e-12)),
+    (120e-12, 130e-12, 20e-12, 1e-12, (120e-12, 20e-12)),
+])
+def test_second_path_pairs_each_delay_with_the_setup_of_its_sense(monkeypatch, tmp_path, rise, fall, setup_rise,
+                                                                  setup_fall, pair):
+    monkeypatch.setattr(divide, "feedback_delay", lambda *args: ({True: rise, False: fall}, 30e-12))
+    monkeypatch.setattr(divide, "setup_time", lambda setting, folder, length, data_length, state:
+                        setup_rise if state == 0 else setup_fall)
+    rate, delay, setup = divide.second_path(None, tmp_path, 5e9, 0.25)
+    assert (delay, setup) == pair
+    assert rate == pytest.approx(1 / sum(pair))

@@ -193,3 +193,45 @@ def test_jog_on_a_third_metal_takes_vias_at_both_ends(rules):
     assert sorted(vias) == [0, 2000]
     jog = [shape.box for shape in shapes if shape.layer == "Metal3" and shape.box.width() > 2000]
     assert jog and jog[0].center().y == FRAME.height
+
+
+@pytest.mark.parametrize("placement", [synth.linear, synth.rotated], ids=["linear", "rotated"])
+def test_tspc_outputs_reach_a_second_access_point(rules, placement):
+    shapes, _ = placement(tspc2, rules, FRAME)
+    pins = [shape.box for shape in shapes if shape.layer == "Metal1.pin" and shape.net in ("Q", "QN")]
+    assert len(pins) == 2 and all(pin_crossings(FRAME, pin) >= 3 for pin in pins)
+
+
+@pytest.mark.parametrize("length, allowed", [(0, True), (200, False), (609, False), (610, True)])
+def test_jog_with_vias_is_zero_or_long(rules, length, allowed):
+    assert synth.jog_allowed(rules, stubbed("Metal2", "Metal3"), 0, length, "Metal2") == allowed
+    assert synth.jog_allowed(rules, stubbed("Metal3", "Metal2"), length, 0, "Metal3") == allowed
+
+
+def test_jog_without_vias_may_be_short(rules):
+    assert synth.jog_allowed(rules, stubbed("Metal2", "Metal2"), 0, 20, "Metal2")
+    assert not synth.jog_allowed(rules, stubbed("Metal2", "Metal2"), 0, 20, "Metal3")
+
+
+@pytest.mark.parametrize("empty", ["m", "s"])
+def test_link_with_no_free_metal_is_refused(monkeypatch, empty):
+    choices = {"m": {"Metal2": "TL"}, "s": {"Metal3": "TL"}}
+    choices[empty] = {}
+    monkeypatch.setattr(synth, "stub_choices", lambda row, name, net: choices[name])
+    rows = types.SimpleNamespace(name="master"), types.SimpleNamespace(name="slave")
+    with pytest.raises(synth.SynthError, match="no free metal"):
+        synth.linked(*rows, "A", "m", "s")
+
+
+def test_lowest_common_metal_is_taken_for_both_stubs(rules, monkeypatch):
+    choices = {"m": {"Metal2": "TL", "Metal3": "P2"}, "s": {"Metal3": "TL", "Metal4": "BL"}}
+    monkeypatch.setattr(synth, "stub_choices", lambda row, name, net: choices[name])
+    monkeypatch.setattr(synth, "stub", lambda row, side, name, net, layer, lane: synth.Stub(side, name, net, layer, 0))
+    link = synth.linked(None, None, "A", "m", "s")
+    assert (link.master.layer, link.slave.layer) == ("Metal3", "Metal3")
+    choices["m"], choices["s"] = choices["s"], choices["m"]
+    link = synth.linked(None, None, "A", "m", "s")
+    assert (link.master.layer, link.slave.layer) == ("Metal3", "Metal3")
+    choices["m"], choices["s"] = {"Metal2": "TL"}, {"Metal4": "BL"}
+    link = synth.linked(None, None, "A", "m", "s")
+    assert (link.master.layer, link.slave.layer) == ("Metal2", "Metal4")

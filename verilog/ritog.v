@@ -21,11 +21,11 @@ module ritog_tff2 (CLK, Q, QN);
   not (QN, state);
 
   specify
-    (negedge CLK => (Q : QN)) = (0.193, 0.201);
-    (negedge CLK => (QN : Q)) = (0.235, 0.226);
+    (negedge CLK => (Q : QN)) = (0.194, 0.202);
+    (negedge CLK => (QN : Q)) = (0.236, 0.227);
     $width (posedge CLK, 0.086);
     $width (negedge CLK, 0.078);
-    $period (negedge CLK, 0.237);
+    $period (negedge CLK, 0.238);
   endspecify
 endmodule
 `endcelldefine
@@ -51,6 +51,56 @@ module ritog_tspc2 (CLK, Q, QN);
     $width (posedge CLK, 0.069);
     $width (negedge CLK, 0.084);
     $period (posedge CLK, 0.162);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ritog_tff2_rot (CLK, Q, QN);
+  input  CLK;
+  output Q, QN;
+
+  // power-up state of the sign-off configuration
+  reg state;
+  initial state = 1'b0;
+
+  always @(negedge CLK)
+    state <= ~state;
+
+  buf (Q, state);
+  not (QN, state);
+
+  specify
+    (negedge CLK => (Q : QN)) = (0.193, 0.201);
+    (negedge CLK => (QN : Q)) = (0.235, 0.226);
+    $width (posedge CLK, 0.086);
+    $width (negedge CLK, 0.078);
+    $period (negedge CLK, 0.232);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module ritog_tspc2_rot (CLK, Q, QN);
+  input  CLK;
+  output Q, QN;
+
+  // power-up state of the sign-off configuration
+  reg state;
+  initial state = 1'b0;
+
+  always @(posedge CLK)
+    state <= ~state;
+
+  buf (Q, state);
+  not (QN, state);
+
+  specify
+    (posedge CLK => (Q : QN)) = (0.244, 0.248);
+    (posedge CLK => (QN : Q)) = (0.199, 0.191);
+    $width (posedge CLK, 0.069);
+    $width (negedge CLK, 0.084);
+    $period (posedge CLK, 0.161);
   endspecify
 endmodule
 `endcelldefine

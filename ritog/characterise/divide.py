@@ -196,8 +196,9 @@ def agree(first, second, factor=AGREEMENT):
 # --------------------------------------------------------------
 
 def feedback_delay(setting, folder, rate, length):
-    """(the later of the rising and falling delays from the active clock edge to the fed-back net, in the loop,
-    and the longer of its edges from 0 to 100%, taken as 20 to 80% over 0.6). Clock edges last length."""
+    """({True: the latest rising delay, False: the latest falling delay} from the active clock edge to the
+    fed-back net, in the loop, and the longer of its edges from 0 to 100%, taken as 20 to 80% over 0.6).
+    Clock edges last length."""
     cell, period = setting.cell, 1 / rate
     net = cut_of(cell.name).net
     probe = f"v(xdut.{net})"
@@ -215,7 +216,7 @@ def feedback_delay(setting, folder, rate, length):
                 edges.append(slew(waves, probe, setting.vdd, edge, rising, end=edge + period) / 0.6)
     if not delays[True] or not delays[False]:
         raise MeasureError(f"{net} does not follow the clock in {folder}")
-    return divider.longer(max(delays[True]), max(delays[False])), max(edges)
+    return {rising: max(found) for rising, found in delays.items()}, max(edges)
 
 
 def device_words(line, name, number):
@@ -329,12 +330,13 @@ def setup_time(setting, folder, length, data_length, state):
 
 
 def second_path(setting, folder, rate, share):
-    """(1 / (tCQ + tsu), tCQ, tsu) with clock edges of share of a period at rate; tCQ runs to the fed-back net,
-    and tsu is the later of the master's setup for both senses of the data."""
+    """(1 / (tCQ + tsu), tCQ, tsu) with clock edges of share of a period at rate. tCQ runs to the fed-back net
+    and tsu is the master's setup for the same sense of the data (state 0 sets up a rising input, state 1 a
+    falling one); the sense whose sum is the longer gives the figure."""
     folder, length = Path(folder), share / rate
-    delay, data_length = feedback_delay(setting, folder / "loop", rate / 2, length)
+    delays, data_length = feedback_delay(setting, folder / "loop", rate / 2, length)
     setups = pool.each(lambda state: setup_time(setting, folder / f"setup_{state}", length, data_length, state), (0, 1))
-    setup = divider.longer(*setups)
+    delay, setup = max(((delays[True], setups[0]), (delays[False], setups[1])), key=sum)
     return 1 / (delay + setup), delay, setup
 
 

@@ -5,7 +5,7 @@
 import sys
 
 from ritog import synth
-from ritog.draw.shapes import box
+from ritog.draw.shapes import Label, Shape, box
 from ritog.synth import Half
 
 NAME = "ritog_tspc2"
@@ -241,7 +241,9 @@ PIN_TRACK = 3
 
 
 def pin(row, name, net):
-    """An output's pin on its tallest strap, raised to the Metal1 track PIN_TRACK, labelled at its middle."""
+    """An output's pin on its tallest strap, raised to the Metal1 track PIN_TRACK, labelled at its middle,
+    and on the Metal2 bar from N1 to P1 over the strap. The bar and its pads cover the strap's upper
+    crossings, so the router takes the output on Metal2 there."""
     column = row.column(name)
     straps = [shape for shape in column.shapes if shape.layer == "Metal1" and shape.net == net]
     strap = max(straps, key=lambda shape: shape.box.height())
@@ -249,3 +251,12 @@ def pin(row, name, net):
     if strap.box.top < top:
         strap.box = box(strap.box.left, strap.box.bottom, strap.box.right, top)
     synth.mark_pin(row, name, net)
+    bars = [shape.box for shape in column.shapes
+            if shape.layer == "Metal2" and shape.net == net and shape.box.height() > shape.box.width()]
+    if not bars:
+        raise synth.SynthError(f"{row.name}: column {name} has no Metal2 bar of {net} for its pin")
+    bar = bars[0]
+    for other in bars[1:]:
+        bar = bar + other
+    column.shapes.append(Shape("Metal2.pin", bar, net))
+    column.labels.append(Label("Metal2.text", net, 0, bar.center().y))

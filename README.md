@@ -30,6 +30,11 @@ over the committed ones and writes `verilog/ritog.v` from the committed typical
 Liberty. `make block` places and routes the test block of `doc/block.rst` and
 writes the report of the kit reference's feedback wire, and `make docs` copies
 that report into `doc/`.
+`make placements` writes `doc/placements.rst`, which compares the linear and
+rotated placements of both dividers in size, in the drawn length, extracted
+capacitance and RC-extracted resistance (`build/extracted_rc`) of each link
+between the halves, and in maximum toggle rate at both corners, on 4 workers
+and outside `make test`.
 `.ci/run` installs the Debian and PyPI packages that the project uses and then
 runs `make test`.
 
