@@ -74,12 +74,14 @@ $(BUILT_LIBS) &: $(NETLISTS) $(CHARACTERISER) $(BUILT_LEF) $(KIT_STAMP)
 	$(PYTHON) -m ritog lib --run "make lib at $(COMMIT)"
 	touch $(BUILT_LIBS)
 
-# Maximum toggle rate of each divider at the typical corner and 25% edges,
-# which fails when its second path, 1/(tCQ + tsu), lies more than 1.5 times away
+# Maximum toggle rate at the typical corner and 25% edges of ritog_tff2 and
+# of the TSPC in both placements, whose cut is found in each extraction; it
+# fails when a second path, 1/(tCQ + tsu), lies more than 1.5 times away
 rate: extract
 	rm -rf build/rate
 	$(PYTHON) -m ritog rate ritog_tff2
 	$(PYTHON) -m ritog rate ritog_tspc2
+	$(PYTHON) -m ritog rate ritog_tspc2_rot
 
 # Linear and rotated placements of each divider compared in doc/placements.rst:
 # sizes, links, an RC extraction of their own in build/extracted_rc and the

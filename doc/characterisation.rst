@@ -516,6 +516,67 @@ energy a cycle. For comparison, the kit's ``sg13g2_dfrbp_1`` gives 189.9 ps
 from CLK to Q rise at the smallest grid point of its typical Liberty (18.6 ps,
 1 fF).
 
+6.5 The four dividers after the placements
+------------------------------------------
+
+The rotated placements brought two changes to the row cells. The master
+keeper's NMOS of ``ritog_tff2`` is 0.5 um wide, so that both placements settle
+in state 0 as VDD ramps (case 56 of the design review), and the output straps
+of ``ritog_tspc2`` reach a third Metal1 track and carry a Metal2 port (cases
+43 and 64). The committed Liberty of all four dividers was made by ``make lib
+at commit 505ab64 with changes`` (the files name it) on 8 cores. Its main
+figures are given in the table below, with delays at the smallest grid point
+(10 ps, 1 fF) and the energy of a free-running clock cycle at 40 ps edges and
+4 fF from the characteriser's log of the same run. Areas are those of the
+outline.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, typical / slow
+     - ``ritog_tff2``
+     - ``ritog_tff2_rot``
+     - ``ritog_tspc2``
+     - ``ritog_tspc2_rot``
+   * - Area
+     - 119.75 um2
+     - 159.67 um2
+     - 78.02 um2
+     - 97.98 um2
+   * - ``min_period``
+     - 238.30 / 394.98 ps
+     - 232.19 / 384.09 ps
+     - 161.50 / 263.32 ps
+     - 161.18 / 261.68 ps
+   * - CLK to Q, rise
+     - 175.4 / 282.7 ps
+     - 174.9 / 282.1 ps
+     - 223.9 / 360.7 ps
+     - 226.2 / 364.0 ps
+   * - CLK to Q, fall
+     - 183.0 / 291.5 ps
+     - 182.1 / 290.1 ps
+     - 227.5 / 364.0 ps
+     - 229.6 / 367.3 ps
+   * - CLK capacitance
+     - 14.53 / 14.05 fF
+     - 14.53 / 14.05 fF
+     - 4.81 / 4.65 fF
+     - 4.82 / 4.66 fF
+   * - Energy a clock cycle
+     - 146.0 / 118.2 fJ
+     - 144.5 / 117.0 fJ
+     - 97.36 / 78.20 fJ
+     - 98.40 / 79.08 fJ
+
+The wider keeper moved the row cell's ``min_period`` from 237.35 to 238.30 ps
+typical and from 394.20 to 394.98 ps slow, and its energy from 145.4 to 146.0
+fJ. Between the placements the delays differ by less than 1.5% and the
+``min_period`` of the static divider by 2.6% typical and 2.8% slow, in favour
+of the block. The design review found that this ``min_period`` is set by the
+outputs' levels more than by the loop (case 61), so the comparison of the
+placements, with the loop's own figures, is made in ``doc/placements.rst``.
+
 7 Run time
 ==========
 

@@ -443,4 +443,92 @@ Its findings are cases 51 to 55, all in documents and comments.
      - Fixed: the patch also changes both comments.
      - Fault ``tests/faults/tff2_q_feedback.patch``, caught by check logic.
 
+9 Placements and the synthesiser
+================================
+
+The synthesiser and the rotated placements ``ritog_tff2_rot`` and
+``ritog_tspc2_rot`` brought the cases 56 to 60, found while they were built.
+The change then went to one reviewer who had no part in it, with the
+requirements, the plan, the plan's review and the changed code and frame
+document. The reviewer read ``ritog/synth.py``, both slice generators, the new
+CDL, the sign-off configuration, the frame document, the second path and its
+tests, and the routed block's flow, drew the four dividers again and ran 14
+ngspice runs on their extracted netlists. The reviewer's findings are the
+cases 61 to 68. The reviewer did not run DRC, LVS or ``signoff``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 56
+     - ``ritog_tff2_rot`` settled in state 1 as VDD ramped (1 and 10 ns ramps at the typical corner, 1, 10 and 100 ns at the slow one), so ``ritog lib`` refused it. The master latch stayed near mid-rail until VDD passed 1 V, and MB, 0.23 fF heavier than in the row cell, lost the race.
+     - serious
+     - Fixed. The master keeper's NMOS is 0.5 um wide in both placements, 5/3 of the slave's. Both cells then settle in state 0 at ramps of 1, 10 and 100 ns at both corners. At 0.4 um the block still failed at the slow corner with a 1 ns ramp.
+     - The power-up run of ``ritog lib`` (10 ns ramp) at both corners, and check logic. The 1 and 100 ns ramps were run once and are not in CI.
+   * - 57
+     - The TSPC's join of F in one row, a Metal2 wire in TL from MP1's gate to the slave's last strap, also joined the slave's two pairs of F straps. Without it the rotated slave held F in two pieces (LVS: 16 nets in the layout, 15 in the schematic).
+     - moderate
+     - Fixed. The rotated joins draw the slave's own wire in TL.
+     - Check lvs of ``ritog_tspc2_rot``.
+   * - 58
+     - With the slave's nearest terminals, the links crossed each other over the rail (MB and CKNB with CKPT in ``ritog_tff2``, B and CKI in ``ritog_tspc2``), and no offset of the rows was free of a clash.
+     - moderate
+     - Fixed. The rotated joins take the slave's far terminals, which lie over the master's in the same order.
+     - Check drc of both blocks; unit test ``test_links_cross_the_shared_rail``.
+   * - 59
+     - Short jogs with a via merged two Via2 20 nm apart (V2.a) and left a Metal3 pad 10 nm from its own stub (M3.b).
+     - moderate
+     - Fixed. A jog that needs a via is zero or at least 0.61 um long, and a notch of the link's own net counts as a clash.
+     - Check drc; unit tests ``test_jog_with_vias_is_zero_or_long`` and ``test_notch_of_one_net_is_a_clash``.
+   * - 60
+     - A stub from lane BL (CKPB at the master's transmission gate) found Metal2 and Metal3 taken above it by the row's own nets.
+     - moderate
+     - Fixed. Metal4, which no row uses, is the third metal of a stub. M4.c1 joined the rule table.
+     - Check drc; unit tests of ``tests/test_synth.py`` and ``tests/test_rules.py``.
+   * - 61
+     - The rate that is compared between placements is set by the outputs' duty and level windows more than by the loop. ``ritog_tff2`` at 4.205 GHz and 50% edges fails on Q at 0.891 of VDD with every period right, while CLK to D differs by 1.4% between placements. For ``ritog_tspc2`` the loop is 1.2% slower rotated while ``min_period`` is 0.2% shorter.
+     - serious
+     - The placements report gives the loop's own figures beside the search (tCQ to the fed-back net, tsu and 1/(tCQ + tsu)) for each placement.
+     - ``make placements``, ``doc/placements.rst``.
+   * - 62
+     - The placements are not drawn from identical halves. The stubs move the compacted columns (38 of the static slave's 45 columns, by up to 0.32 um), each row routes only its own nets (X1 of the TSPC runs on Metal3 in the row cell and on Metal2 in the block), and the junction areas and capacitances of nets inside the halves change.
+     - serious
+     - Open. The halves are to be placed once, with the stub positions reserved in both placements. The frame document, Section 6, states the difference.
+     - Pending row ``plan:open:placements_same_halves``.
+   * - 63
+     - At the reviewed commit the Liberty and Verilog lacked both blocks, and the pending list still held their divide rows.
+     - serious
+     - Fixed: ``make refresh`` wrote the four dividers' Liberty and the Verilog model, and the rows were dropped with the whole ``signoff run``.
+     - Checks liberty, arcs, logic and rebuilt.
+   * - 64
+     - The raised TSPC output straps added no usable access point: Q's own Metal2 (its N1 pad and the bar to P1) lies over the new crossings as an obstruction, and the router still reached Q at y 0.63 um.
+     - moderate
+     - Fixed. Q and QN carry a Metal2 port on the bar over their strap, from N1 to P1, in both placements. The routed block no longer warns of the TSPC outputs' pin access (DRT-0419).
+     - Check routed; unit test ``test_tspc_outputs_carry_a_metal2_port_over_their_strap``.
+   * - 65
+     - The frame document referred to a placements report that did not exist, the synthesiser's docstring called every link short, while CKNB and CKPB run the height of both rows, and the blocks' CDL gave tie lengths that were not the blocks' widths.
+     - moderate
+     - Fixed in the frame document, Section 6, the docstring and the CDL. ``make placements`` writes the report.
+     - None needed.
+   * - 66
+     - The second path added the later delay to the later setup, which belong to opposite senses of the data (TSPC: F rises 131.7 ps and falls 103.3 ps after CLK, the setups are under 1.03 and 5.1 ps), and a setup cannot fall below the search's floor of 1.03 ps, so a negative one is hidden. ``make rate`` left out the rotated TSPC.
+     - moderate
+     - Fixed in part. Each delay is paired with the setup of its own sense and the longer sum is taken, and ``make rate`` checks ``ritog_tspc2_rot`` too. The floor stays, and ``ritog rate`` says when a setup lies on it.
+     - Unit test ``test_second_path_pairs_each_delay_with_the_setup_of_its_sense``; ``make rate``.
+   * - 67
+     - The synthesiser's tests missed its refusals, the jog's limit, the choice of a common metal and the output pins.
+     - moderate
+     - Fixed in part: tests of the refusal with no free metal, of the jog's limit on both sides, of the common metal in both orders and of the TSPC's pins. A test that holds the halves equal waits for case 62.
+     - ``tests/test_synth.py``.
+   * - 68
+     - ``signoff`` gives the blocks' area over the rails' outer halves (8.00 um high), so it overstates them by 5.8% against the row cells' outline area, and in a routed block each block also takes the two end caps that ``tapcell`` puts beside it.
+     - minor
+     - The documents give outline areas, and the block document states the end caps.
+     - None needed.
+
 The last column of each table is kept up to date as the steps of the build order land.

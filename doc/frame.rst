@@ -363,5 +363,5 @@ up to 0.32 um), and each row of a block routes only its own nets, so a net
 inside a half can take another lane (X1 of ``ritog_tspc2`` runs on Metal3 in
 the row cell and on Metal2 in the block). The extracted capacitance and the
 junction areas of nets inside the halves therefore differ between the
-placements as well (case 64 of the design review). The drawn lengths, the extracted capacitance of each link and the
+placements as well (case 62 of the design review). The drawn lengths, the extracted capacitance of each link and the
 rates of both placements are given in ``doc/placements.rst``.

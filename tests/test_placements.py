@@ -296,3 +296,32 @@ def test_make_test_leaves_the_searches_out():
     text = (ROOT / "Makefile").read_text()
     recipe = text[text.index("\ntest:"):].split("\n\n")[0]
     assert "$(call step,unit)" in recipe and "placements" not in recipe
+
+
+# --------------------------------------------------------------
+# Document
+# --------------------------------------------------------------
+
+def case_document(note=""):
+    link = placements.Link("B", {"linear": 11.25, "rotated": 11.07}, {"linear": 3.14, "rotated": 3.06},
+                           {"linear": 90.6, "rotated": 72.6})
+    divider = placements.Divider("tspc2", {"linear": "ritog_tspc2", "rotated": "ritog_tspc2_rot"},
+                                 {"linear": (20.64, 3.78), "rotated": (12.96, 7.56)}, [link])
+    for corner in placements.CORNERS:
+        divider.rates["linear", corner] = (4.0, "")
+        divider.rates["rotated", corner] = (4.1, note)
+    parts = {layer: 0.5 for layer in placements.CONDUCTORS}
+    compared = ("ritog_tspc2_rot", "B", parts, {layer: 0.3 for layer in placements.CONDUCTORS}, 2.8, 1.12)
+    return placements.document([divider], compared, "make placements at commit 505ab64, 2026-12-21", 107, 4, 0.2)
+
+
+def test_document_names_its_run_and_gives_the_ratio():
+    text = case_document()
+    assert "``make placements at commit 505ab64, 2026-12-21``" in text
+    assert "     - 4.100\n     - 1.025\n" in text
+    assert "``B`` of ``ritog_tspc2_rot``" in text.replace("\n", " ")
+
+
+def test_document_gives_no_ratio_at_the_top_of_the_search():
+    text = case_document("at or above the top of the search")
+    assert "4.100 (top of the search)" in text and "bound only" in text and "1.025" not in text

@@ -235,3 +235,14 @@ def test_lowest_common_metal_is_taken_for_both_stubs(rules, monkeypatch):
     choices["m"], choices["s"] = {"Metal2": "TL"}, {"Metal4": "BL"}
     link = synth.linked(None, None, "A", "m", "s")
     assert (link.master.layer, link.slave.layer) == ("Metal2", "Metal4")
+
+
+@pytest.mark.parametrize("placement", [synth.linear, synth.rotated], ids=["linear", "rotated"])
+def test_tspc_outputs_carry_a_metal2_port_over_their_strap(rules, placement):
+    shapes, labels = placement(tspc2, rules, FRAME)
+    for net in ("Q", "QN"):
+        (metal1,) = [shape.box for shape in shapes if shape.layer == "Metal1.pin" and shape.net == net]
+        (metal2,) = [shape.box for shape in shapes if shape.layer == "Metal2.pin" and shape.net == net]
+        assert metal2.left <= metal1.center().x <= metal2.right
+        assert any(label.layer == "Metal2.text" and label.text == net and metal2.contains(label.x, label.y)
+                   for label in labels)
