@@ -229,34 +229,52 @@ edge at 1.5 ns, which for ``ritog_tff2`` follows a rising edge at 0.5 ns.
 Where every lead on the grid still serves, the search gives its lowest point
 (1.03 ps) and ``ritog rate`` prints that tsu is at most that.
 
-``python3 -m ritog rate ritog_tspc2 --folder /tmp/helper_tspc_rate``, run on
-the working tree at commit b272df7 with changes, on the extracted netlist of
-``make extract`` in that tree and on 8 cores, gave the figures in the table
-below at the typical corner with 25% edges.
+Each delay is paired with the setup of the same sense of the data (a rising
+fed-back net with the setup of a rising input), and the sense whose sum is the
+longer gives the second path. ``make rate`` at commit f99ff39, on the
+extracted netlists of that commit and on 8 cores, gave the figures in the
+table below at the typical corner with 25% edges.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - ``ritog_tspc2``, ``typ_1p20V_25C``
+     - ``ritog_tff2``
+     - ``ritog_tspc2``
+     - ``ritog_tspc2_rot``
    * - Maximum toggle rate, 7-step search
-     - 6.568 GHz (specified 5.0 GHz)
-   * - tCQ, rising CLK to F, the later of F's rise and fall
+     - 4.793 GHz
+     - 6.568 GHz
+     - 6.568 GHz
+   * - tCQ, active CLK edge to the fed-back net
+     - 161.5 ps
      - 135.2 ps
-   * - tsu at F_MASTER, the later of both senses
-     - 5.1 ps
+     - 136.7 ps
+   * - tsu of the same sense
+     - 11.2 ps
+     - 1.0 ps, the bottom of its search
+     - 1.0 ps, the bottom of its search
    * - Second path, 1/(tCQ + tsu)
-     - 7.129 GHz
+     - 5.789 GHz
+     - 7.340 GHz
+     - 7.259 GHz
    * - Ratio of the two rates
-     - 1.085 (at most 1.5)
+     - 1.208
+     - 1.118
+     - 1.105
    * - Wall time of the run
+     - 49 s
+     - 33 s
      - 34 s
 
-The setup time is set by F_MASTER falling, which A follows through MP1 and
-MP2. With F_MASTER rising, the master still takes the data 1.03 ps ahead of
-the clock's mid-swing with Q delayed 2.6% more than at a long lead, because the
-clock buffer delays CKI behind CLK. That sense lies at the bottom of its
-search.
+In the TSPC the longer sum is that of F rising, whose setup at F_MASTER lies
+at the bottom of the search: the master still takes a rising F_MASTER 1.03 ps
+ahead of the clock's mid-swing, because the clock buffer delays CKI behind
+CLK, so that tsu is at most 1.03 ps and may be negative. F falls about 30 ps
+sooner than it rises (103.3 against 131.7 ps in the run of case 66 of the
+design review), and its setup of 5.1 ps does not make up the difference. The second path therefore lies about 10% above
+the search, which is also held back by the outputs' level windows (case 61 of
+the design review).
 
 6 Results
 =========

@@ -22,7 +22,7 @@ COMMANDS = {
 
 def usage():
     lines = ["usage: ritog COMMAND [ARGS]", ""]
-    lines += [f"  {name:<9} {text}" for name, (_, text) in COMMANDS.items()]
+    lines += [f"  {name:<10} {text}" for name, (_, text) in COMMANDS.items()]
     return "\n".join(lines)
 
 

@@ -58,6 +58,8 @@ SCALES = (("meg", 1e6), ("a", 1e-18), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), (
           ("k", 1e3), ("g", 1e9), ("t", 1e12))
 
 RATE_LINE = re.compile(r"^ritog rate: maximum toggle rate (\S+) GHz(?: \((.*)\))?, specified (\S+) GHz$", re.M)
+LOOP_LINE = re.compile(r"^ritog rate: second path 1/\(tCQ \+ tsu\) (\S+) GHz, tCQ (\S+) ps to the fed-back net, "
+                       r"tsu (\S+) ps( \(the bottom of its search, so at most this\))?$", re.M)
 
 
 class PlacementError(Exception):
@@ -450,13 +452,28 @@ def parse_rate(text):
     return value, found[0][1]
 
 
+def parse_loop(text):
+    """Loop(second path in GHz, tCQ in ps, tsu in ps, whether tsu lies at the bottom of its search) from the
+    output of ritog rate."""
+    found = LOOP_LINE.findall(text)
+    if len(found) != 1:
+        raise PlacementError(f"ritog rate printed {len(found)} second paths, not one")
+    second, delay, setup, bound = found[0]
+    values = [spice_number(word, "ritog rate") for word in (second, delay, setup)]
+    if not all(value > 0 for value in values):
+        raise PlacementError(f"ritog rate gave a second path of {second} GHz, tCQ {delay} ps and tsu {setup} ps")
+    return Loop(*values, bool(bound))
+
+
 def search(cell, corner, folder):
+    """(GHz, note) of the search and the Loop of the second path, from ritog rate, which fails when the two lie
+    more than 1.5 times apart."""
     arguments = [sys.executable, "-m", "ritog", "rate", cell, "--corner", corner, "--slew", f"{SLEW:g}",
-                 "--search-only", "--folder", str(folder)]
+                 "--folder", str(folder)]
     done = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True)
     if done.returncode:
         raise PlacementError(f"ritog rate {cell} at {corner} failed: {(done.stdout + done.stderr).strip()[-400:]}")
-    return parse_rate(done.stdout)
+    return parse_rate(done.stdout), parse_loop(done.stdout)
 
 
 def rate_ratio(rotated, linear):
@@ -469,6 +486,14 @@ def rate_ratio(rotated, linear):
 # --------------------------------------------------------------
 # Measurement
 # --------------------------------------------------------------
+
+@dataclass
+class Loop:
+    second:  float          # GHz
+    delay:   float          # ps, active clock edge to the fed-back net
+    setup:   float          # ps
+    bound:   bool           # the setup lies at the bottom of its search
+
 
 @dataclass
 class Link:
@@ -485,6 +510,7 @@ class Divider:
     size:    dict           # placement: (width, height) in um
     links:   list
     rates:   dict = field(default_factory=dict)     # (placement, corner): (GHz, note)
+    loops:   dict = field(default_factory=dict)     # (placement, corner): Loop
     parts:   dict = field(default_factory=dict)     # net: {layer: fF} of the rotated placement
     bare:    dict = field(default_factory=dict)     # net: {layer: fF} of area and fringe alone
 
@@ -555,8 +581,10 @@ def document(dividers, compared, run, seconds, cores, width):
         "high.",
         "The master is placed in the lower row and the slave in the upper row, turned by 180 degrees so",
         "that the rows share the VDD rail, and each row is closed by end caps.",
-        "A net between the halves crosses the shared rail as a short vertical wire, a stub on Metal2, Metal3",
-        "or Metal4 from each terminal up to the rail, joined by a jog at the height of the rail."), ""]
+        "A net between the halves crosses the shared rail as a vertical wire in each row, a stub on Metal2,",
+        "Metal3 or Metal4 from its terminal up to the rail, joined by a jog at the height of the rail.",
+        "A stub from a lane next to the rail is short, and one from a lane at the row's outer edge runs the",
+        "row's height."), ""]
     lines += [paragraph(
         "The nets between the halves, called links below, are those that ``ritog.synth.split`` returns as",
         "links for the rotated placement.",
@@ -590,13 +618,20 @@ def document(dividers, compared, run, seconds, cores, width):
         "The sign-off configuration itself is left as it is.")]
     low, high = divide.SEARCH_LOW, divide.SEARCH_HIGH
     lines += ["", paragraph(
-        f"The maximum toggle rate is found by ``ritog rate CELL --search-only`` at input edges of {SLEW:.0%} of",
+        f"The maximum toggle rate is found by ``ritog rate CELL`` at input edges of {SLEW:.0%} of",
         f"the period, with {divide.STATED_LOAD * 1e15:g} fF on Q and on QN, from power-up.",
         f"It bisects {divide.SEARCH_STEPS} times on a log scale between {low:g} and {high:g} times the",
         "specified rate of the corner, so each rate lies within a factor of",
         f"{SEARCH_STEP:.4f} of the highest rate at which the divider divides, and a ratio between",
         f"{1 / SEARCH_STEP ** 2:.3f} and {SEARCH_STEP ** 2:.3f} shows no difference.",
         "Every search runs ngspice with one thread, one search a worker.")]
+    lines += ["", paragraph(
+        "The search judges the outputs' levels and duty as well as the loop, so a placement that moves only",
+        "the loop shows best in the loop's own figures, which the same command measures.",
+        "tCQ runs from the active clock edge to the fed-back net, in the loop at half the rate, and tsu is the",
+        "master's setup time for the same sense of the data, with the loop opened at the master's input.",
+        "Their sum gives the second path, 1/(tCQ + tsu), which ``ritog rate`` holds within 1.5 of the search.",
+        "A setup at the bottom of its search is a bound, marked at most.")]
     lines += [""]
 
     # Each divider
@@ -616,6 +651,17 @@ def document(dividers, compared, run, seconds, cores, width):
             first, second = divider.rates["linear", corner], divider.rates["rotated", corner]
             shown = "bound only" if first[1] or second[1] else f"{rate_ratio(second[0], first[0]):.3f}"
             rows.append((f"Maximum toggle rate at ``{corner}`` (GHz)", rate_text(first), rate_text(second), shown))
+        for corner in CORNERS:
+            if ("linear", corner) not in divider.loops:
+                continue
+            first, second = divider.loops["linear", corner], divider.loops["rotated", corner]
+            setup = lambda loop: f"{loop.setup:.1f}" + (" (at most)" if loop.bound else "")
+            rows += [(f"tCQ to the fed-back net at ``{corner}`` (ps)", f"{first.delay:.1f}", f"{second.delay:.1f}",
+                      f"{rate_ratio(second.delay, first.delay):.3f}"),
+                     (f"tsu at ``{corner}`` (ps)", setup(first), setup(second),
+                      "bound only" if first.bound or second.bound else f"{rate_ratio(second.setup, first.setup):.3f}"),
+                     (f"Second path 1/(tCQ + tsu) at ``{corner}`` (GHz)", f"{first.second:.3f}",
+                      f"{second.second:.3f}", f"{rate_ratio(second.second, first.second):.3f}")]
         lines += table(("Figure", "Linear", "Rotated", "Rotated / linear"), rows)
 
         lines += [paragraph(
@@ -685,12 +731,14 @@ def run_all(args):
     def one(job):
         divider, placement, corner = job
         cell = divider.cells[placement]
-        found = search(cell, corner, RUNS / "rate")
-        print(f"ritog placements: {cell} at {corner}: {rate_text(found)} GHz", flush=True)
-        return found
+        found, loop = search(cell, corner, RUNS / "rate")
+        print(f"ritog placements: {cell} at {corner}: {rate_text(found)} GHz, second path {loop.second:.4g} GHz",
+              flush=True)
+        return found, loop
 
-    for job, found in zip(jobs, pool.each(one, jobs, count=args.cores)):
+    for job, (found, loop) in zip(jobs, pool.each(one, jobs, count=args.cores)):
         job[0].rates[job[1], job[2]] = found
+        job[0].loops[job[1], job[2]] = loop
     seconds = time.monotonic() - began
     compared = (cell, net, parts, divider.bare[net], extracted, ratio)
     replace(document(dividers, compared, args.run, seconds, args.cores, rules.m2_width / 1000), args.out)

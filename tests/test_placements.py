@@ -266,6 +266,24 @@ def test_ratio_without_a_rate_fails(rotated, linear):
         placements.rate_ratio(rotated, linear)
 
 
+LOOP = "ritog rate: second path 1/(tCQ + tsu) 5.789 GHz, tCQ 161.5 ps to the fed-back net, tsu 11.2 ps\n"
+
+
+def test_loop_read_from_the_rate():
+    assert placements.parse_loop(OUTPUT + LOOP) == placements.Loop(5.789, 161.5, 11.2, False)
+
+
+def test_loop_at_the_bottom_of_the_setup_search_is_a_bound():
+    text = LOOP.replace("tsu 11.2 ps", "tsu 1.0 ps (the bottom of its search, so at most this)")
+    assert placements.parse_loop(text) == placements.Loop(5.789, 161.5, 1.0, True)
+
+
+@pytest.mark.parametrize("text", [OUTPUT, LOOP.replace("161.5", "x"), LOOP + LOOP, LOOP.replace("11.2", "0")])
+def test_garbled_loop_output_fails(text):
+    with pytest.raises(PlacementError):
+        placements.parse_loop(text)
+
+
 def test_search_of_an_unknown_cell_fails(tmp_path):
     with pytest.raises(PlacementError, match="failed"):
         placements.search("ritog_fill1", "typ_1p20V_25C", tmp_path)
@@ -310,6 +328,8 @@ def case_document(note=""):
     for corner in placements.CORNERS:
         divider.rates["linear", corner] = (4.0, "")
         divider.rates["rotated", corner] = (4.1, note)
+        divider.loops["linear", corner] = placements.Loop(7.34, 135.2, 1.0, True)
+        divider.loops["rotated", corner] = placements.Loop(7.259, 136.7, 1.0, True)
     parts = {layer: 0.5 for layer in placements.CONDUCTORS}
     compared = ("ritog_tspc2_rot", "B", parts, {layer: 0.3 for layer in placements.CONDUCTORS}, 2.8, 1.12)
     return placements.document([divider], compared, "make placements at commit 505ab64, 2026-12-21", 107, 4, 0.2)
@@ -325,3 +345,9 @@ def test_document_names_its_run_and_gives_the_ratio():
 def test_document_gives_no_ratio_at_the_top_of_the_search():
     text = case_document("at or above the top of the search")
     assert "4.100 (top of the search)" in text and "bound only" in text and "1.025" not in text
+
+
+def test_document_gives_the_loop_and_its_ratio():
+    text = case_document()
+    assert "     - 135.2\n     - 136.7\n     - 1.011\n" in text
+    assert "1.0 (at most)" in text and "     - 7.340\n     - 7.259\n     - 0.989\n" in text
