@@ -7,6 +7,7 @@ import re
 import pytest
 
 from ritog.characterise import kit
+from ritog.slices import DIVIDERS
 from ritog.views import liberty, verilog
 from test_characterise import figures
 
@@ -24,11 +25,11 @@ def text(active="fall", name="ritog_tff2"):
 
 
 def dividers():
-    """A library that holds every divider, the falling-edge ritog_tff2 and the rising-edge ritog_tspc2."""
+    """A library that holds every divider, the falling-edge static ones and the rising-edge TSPC ones."""
     falling, rising = figures(), figures()
     rising.clock_energy = {"fall": rising.clock_energy["rise"]}
-    cells = [liberty.divider_cell("ritog_tff2", 48.9888, falling, "fall", 10e-15),
-             liberty.divider_cell("ritog_tspc2", 78.0192, rising, "rise", 10e-15)]
+    cells = [liberty.divider_cell(name, 48.9888, falling if edge == "fall" else rising, edge, 10e-15)
+             for name, edge in DIVIDERS.items()]
     return liberty.library("ritog_typ_1p20V_25C", CORNER, SLEWS, LOADS, cells, "a test library")
 
 
