@@ -21,8 +21,8 @@ from ritog.derived import derive
 from ritog.draw.row import Row
 from ritog.files import replace
 from ritog.frame import FRAME, FrameError
-from ritog.layers import gds_number
 from ritog.rules import RuleError, load
+from ritog.views import lef
 
 # kind: (slice module, linear cell, rotated cell)
 DIVIDERS = {
@@ -100,21 +100,12 @@ def outline(shapes, name):
 
 
 def gds_outline(path, name):
-    """The box of the prBoundary shapes of cell name in a GDS file."""
-    if not Path(path).is_file():
-        raise PlacementError(f"{path} is missing; run make gds first")
-    layout = db.Layout()
+    """The box of the prBoundary of cell name in a GDS file, read as the LEF writer reads it."""
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PlacementError(f"{path}: cannot read the GDS ({error})") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise PlacementError(f"{path} has no cell {name}")
-    index = layout.find_layer(*gds_number("prBoundary"))
-    if index is None or cell.bbox_per_layer(index).empty():
-        raise PlacementError(f"{path}: cell {name} has no prBoundary")
-    return cell.bbox_per_layer(index)
+        layout, cell = lef.load_cell(path, name)
+        return lef.outline(layout, cell, name)
+    except lef.LefError as error:
+        raise PlacementError(str(error)) from None
 
 
 def drawn_length(shapes, net, width):

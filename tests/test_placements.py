@@ -15,6 +15,7 @@ from ritog.draw.shapes import Shape, new_layout, write_cell
 from ritog.frame import FRAME
 from ritog.placements import PlacementError
 from ritog.rules import load
+from test_wire import edited
 
 ROOT   = Path(__file__).resolve().parent.parent
 CASES  = Path(__file__).parent / "cases" / "placements"
@@ -30,14 +31,6 @@ def case_shapes():
             layer, net, *corners = line.split("\t")
             shapes.append(Shape(layer, db.Box(*map(int, corners)), net))
     return shapes
-
-
-def edited(tmp_path, path, old, new):
-    copy = tmp_path / path.name
-    text = path.read_text()
-    assert old in text
-    copy.write_text(text.replace(old, new))
-    return copy
 
 
 # --------------------------------------------------------------
