@@ -158,8 +158,8 @@ outputs. The finger plan is given in the table below, as ``SIZES`` in
    * - Slave transmission gate
      - 4 of 0.375 um
      - 4 of 0.90 um
-   * - Keepers
-     - 0.30 um, stacked
+   * - Keepers (master; slave)
+     - 0.50 um; 0.30 um, stacked
      - 0.45 um, stacked
    * - Forward inverters (MB, S2)
      - 3 of 0.60 um
@@ -281,10 +281,12 @@ which differs only in which output inverter drives Q. The rates are
 given in ``doc/characterisation.rst``, Section 6.
 
 The output straps of Q and QN reach the Metal1 track at y = 1.26 um, so that
-each pin covers three track crossings (0.42, 0.84 and 1.26 um) and the router
-has a second usable access point above the one next to the VSS rail (case 43
-of the design review). The straps were extended in ``ritog/slices/tspc2.py``
-(``PIN_TRACK``), and the cell was extracted and characterised again.
+each pin covers three track crossings (0.42, 0.84 and 1.26 um). Those upper
+crossings lie under the output's own Metal2 (its pad in N1 and the bar up to
+P1), so each pin also carries a Metal2 port on that bar, where the router
+takes the output (cases 43 and 64 of the design review). Both changes are in
+``ritog/slices/tspc2.py`` (``pin``, ``PIN_TRACK``), and the cell was extracted
+and characterised again.
 
 6 Placements
 ============
@@ -299,7 +301,11 @@ a row. ``joins`` names the lane wires and routed nets that join the halves.
   the row cell ``ritog_tff2`` or ``ritog_tspc2``. Rebuilt through the
   synthesiser, both cells were compared with the GDS drawn before it by
   KLayout's ``LayoutDiff`` at commit b272df7, and both were identical.
-  ``ritog_tspc2`` then changed by its output straps (Section 5).
+  Both cells changed after that comparison, and both were signed off again:
+  ``ritog_tspc2`` by its output straps and their Metal2 port (Section 5), and
+  ``ritog_tff2`` by its master keeper's NMOS, widened from 0.30 to 0.50 um so
+  that both placements settle in state 0 as VDD ramps (case 56 of the design
+  review).
 - The rotated placement puts the master in a lower row and the slave in an
   upper row, turned by 180 degrees, so that the rows share the VDD rail. The
   slave's terminals then lie over the master's in the same order, and every
