@@ -655,8 +655,41 @@ The resize of Section 6.4 added eight devices and two nets to ``ritog_tff2``.
 In the ``make test`` of ``.ci/run`` on a fresh clone at commit 94400c0 on 2
 cores, its ngspice runs took 192.8 CPU s for both corners (96.1 typical and
 96.7 slow), over the budget of 3 CPU minutes a cell, and those of
-``ritog_tspc2`` took 143.9 s. ``ritog lib`` took 177 s on the 2 cores. The
-excess stands in the pending list.
+``ritog_tspc2`` took 143.9 s. ``ritog lib`` took 177 s on the 2 cores.
+
+With the rotated placements the library characterises four dividers. In the
+``make test`` of ``.ci/run`` on a fresh clone at commit c72cdef on 2 cores,
+with the Liberty of all four committed as the searches' starting figures,
+their ngspice runs for both corners took the CPU times in the table below,
+each under the budget of 3 CPU minutes a cell, and ``ritog lib`` took 140 s on
+the 2 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Typical (s)
+     - Slow (s)
+     - Both corners (s)
+   * - ``ritog_tff2``
+     - 37.1
+     - 37.6
+     - 74.7
+   * - ``ritog_tff2_rot``
+     - 37.9
+     - 36.4
+     - 74.3
+   * - ``ritog_tspc2``
+     - 27.5
+     - 27.0
+     - 54.5
+   * - ``ritog_tspc2_rot``
+     - 27.6
+     - 27.0
+     - 54.6
+
+Why ``ritog_tff2`` fell from 192.8 s to 74.7 s between the two runs was not
+looked into; the run time of each cell is read again at every landing.
 
 8 Verilog model
 ===============
