@@ -501,7 +501,7 @@ cases 61 to 68. The reviewer did not run DRC, LVS or ``signoff``.
      - Open. The halves are to be placed once, with the stub positions reserved in both placements. The frame document, Section 6, states the difference.
      - Pending row ``plan:open:placements_same_halves``.
    * - 63
-     - At the reviewed commit the Liberty and Verilog lacked both blocks, and the pending list still held their divide rows.
+     - At the commit that the reviewer read, the Liberty and Verilog lacked both blocks, and the pending list still held their divide rows.
      - serious
      - Fixed: ``make refresh`` wrote the four dividers' Liberty and the Verilog model, and the rows were dropped with the whole ``signoff run``.
      - Checks liberty, arcs, logic and rebuilt.

@@ -7,16 +7,16 @@ import sys
 
 # subcommand: (module, one-line help)
 COMMANDS = {
-    "rules":   ("ritog.rules",                 "write rules/sg13g2.tsv from the kit's DRC deck"),
-    "gds":     ("ritog.build",                 "draw every slice into build/gds"),
-    "lef":     ("ritog.views.lef",             "write the LEF abstracts from the GDS"),
-    "extract": ("ritog.characterise.library",  "extract the characterised cells with signoff"),
-    "lib":     ("ritog.characterise.library",  "characterise the row cells into Liberty"),
-    "verilog": ("ritog.views.verilog",         "write the Verilog models from the typical Liberty"),
-    "bench":   ("ritog.characterise.benches",  "run a divide bench, alone or under signoff"),
-    "rate":    ("ritog.characterise.benches",  "find a divider's maximum toggle rate and check it on a second path"),
-    "wire":    ("ritog.wire",                  "report a routed net's parasitics against a hand estimate"),
-    "placements": ("ritog.placements",      "compare the linear and rotated placements of the dividers"),
+    "rules":      ("ritog.rules",                  "write rules/sg13g2.tsv from the kit's DRC deck"),
+    "gds":        ("ritog.build",                  "draw every slice into build/gds"),
+    "lef":        ("ritog.views.lef",              "write the LEF abstracts from the GDS"),
+    "extract":    ("ritog.characterise.library",   "extract the characterised cells with signoff"),
+    "lib":        ("ritog.characterise.library",   "characterise the row cells into Liberty"),
+    "verilog":    ("ritog.views.verilog",          "write the Verilog models from the typical Liberty"),
+    "bench":      ("ritog.characterise.benches",   "run a divide bench, alone or under signoff"),
+    "rate":       ("ritog.characterise.benches",   "find a divider's maximum toggle rate and check it on a second path"),
+    "wire":       ("ritog.wire",                   "report a routed net's parasitics against a hand estimate"),
+    "placements": ("ritog.placements",             "compare the linear and rotated placements of the dividers"),
 }
 
 

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ritog import ROOT, synth
+from ritog import ROOT, slices, synth
 from ritog.characterise import divide, kit, pool
 from ritog.derived import derive
 from ritog.draw.row import Row
@@ -24,11 +24,9 @@ from ritog.frame import FRAME, FrameError
 from ritog.rules import RuleError, load
 from ritog.views import lef
 
-# kind: (slice module, linear cell, rotated cell)
-DIVIDERS = {
-    "tff2":  ("ritog.slices.tff2",  "ritog_tff2",  "ritog_tff2_rot"),
-    "tspc2": ("ritog.slices.tspc2", "ritog_tspc2", "ritog_tspc2_rot"),
-}
+# kind: (slice module, linear cell, rotated cell), from the library's rotated placements
+DIVIDERS = {slices.kind(name): (options["divider"], name.removesuffix("_rot"), name)
+            for name, (_, _, options) in slices.LIBRARY.items() if "divider" in options}
 PLACEMENTS = ("linear", "rotated")
 CORNERS    = ("typ_1p20V_25C", "slow_1p08V_125C")
 SLEW       = 0.25

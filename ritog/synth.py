@@ -221,9 +221,7 @@ def linked(master_row, slave_row, net, first, last):
 
 def turned(shapes, labels, dx, width, height):
     """Shapes and labels of a row of width turned by 180 degrees into the upper row, its left edge at dx."""
-    moved = [Shape(shape.layer, box(dx + width - shape.box.right, 2 * height - shape.box.top,
-                                    dx + width - shape.box.left, 2 * height - shape.box.bottom), shape.net)
-             for shape in shapes]
+    moved = mirrored(shapes, dx, width, height, about_x=True, about_y=True)
     return moved, [Label(label.layer, label.text, dx + width - label.x, 2 * height - label.y) for label in labels]
 
 
@@ -262,7 +260,7 @@ def rails(frame, width):
         bar = box(0, y - half, width, y + half)
         shapes += [Shape("Metal1", bar, net), Shape("Metal1.pin", bar, net)]
         labels.append(Label("Metal1.text", net, width // 2, y))
-    return shapes
+    return shapes, labels
 
 
 def link_shapes(rules, link, master_x, slave_x, height, jog):
@@ -335,21 +333,21 @@ def rotated(module, rules, frame):
     steps, joins = split(module, rows["master"], rows["slave"], drawn["master"], drawn["slave"])
 
     # Each row's own wires and nets first, in the slice's order or, where a net finds no lane, with
-    # that net moved ahead; the links' stubs then take a metal that is free above them
+    # that net moved ahead on a row drawn again; the links' stubs then take a metal free above them
     for side, build in halves.items():
         order = list(steps[side])
         for attempt in range(len(order) + 1):
-            row = Row(f"{module.NAME}_{side}", rules, frame)
-            half = build(row)
+            if attempt:
+                rows[side] = Row(f"{module.NAME}_{side}", rules, frame)
+                drawn[side] = build(rows[side])
             try:
                 for step in order:
                     failed = step
-                    draw_step(row, step)
+                    draw_step(rows[side], step)
             except RowError:
                 order.remove(failed)
                 order.insert(0, failed)
                 continue
-            rows[side], drawn[side] = row, half
             break
         else:
             raise SynthError(f"{module.NAME}: the {side} row routes in no order tried")
@@ -406,11 +404,9 @@ def rotated(module, rules, frame):
                            width - cap, upper=False)
     shapes += frame_pieces(rules, frame, [(cap, slave_at), (slave_at + slave_row.width, width - cap)],
                            width - cap, upper=True)
-    rail_shapes = rails(frame, width)
+    rail_shapes, rail_labels = rails(frame, width)
     shapes += rail_shapes + [Shape("prBoundary", box(0, 0, width, 2 * height))]
-    labels += [Label("Metal1.text", shape.net, width // 2, shape.box.center().y)
-               for shape in rail_shapes if shape.layer == "Metal1.pin"]
-    return shapes, labels
+    return shapes, labels + rail_labels
 
 
 def layout(rules, frame, divider):

@@ -4,15 +4,15 @@
 
 # name: (generator module, LEF class, generator options)
 LIBRARY = {
-    "ritog_tff2":   ("ritog.slices.tff2",   "CORE",         {}),
-    "ritog_tspc2":  ("ritog.slices.tspc2",  "CORE",         {}),
-    "ritog_tff2_rot":  ("ritog.synth",      "BLOCK",        {"divider": "ritog.slices.tff2"}),
-    "ritog_tspc2_rot": ("ritog.synth",      "BLOCK",        {"divider": "ritog.slices.tspc2"}),
-    "ritog_tap":    ("ritog.slices.tap",    "CORE WELLTAP", {}),
-    "ritog_endcap": ("ritog.slices.endcap", "ENDCAP PRE",   {}),
-    "ritog_fill1":  ("ritog.slices.fill",   "CORE SPACER",  {"sites": 1}),
-    "ritog_fill2":  ("ritog.slices.fill",   "CORE SPACER",  {"sites": 2}),
-    "ritog_fill4":  ("ritog.slices.fill",   "CORE SPACER",  {"sites": 4}),
+    "ritog_tff2":      ("ritog.slices.tff2",   "CORE",         {}),
+    "ritog_tspc2":     ("ritog.slices.tspc2",  "CORE",         {}),
+    "ritog_tff2_rot":  ("ritog.synth",         "BLOCK",        {"divider": "ritog.slices.tff2"}),
+    "ritog_tspc2_rot": ("ritog.synth",         "BLOCK",        {"divider": "ritog.slices.tspc2"}),
+    "ritog_tap":       ("ritog.slices.tap",    "CORE WELLTAP", {}),
+    "ritog_endcap":    ("ritog.slices.endcap", "ENDCAP PRE",   {}),
+    "ritog_fill1":     ("ritog.slices.fill",   "CORE SPACER",  {"sites": 1}),
+    "ritog_fill2":     ("ritog.slices.fill",   "CORE SPACER",  {"sites": 2}),
+    "ritog_fill4":     ("ritog.slices.fill",   "CORE SPACER",  {"sites": 4}),
 }
 
 # Dividers, each with the clock edge on which its outputs toggle; these are

@@ -39,6 +39,10 @@ LINKS = [
 # master, so that the links keep the master's order
 FAR = {"s_g0": "s_g3", "s_g1": "s_g2"}
 
+# Metal1 track that an output's strap reaches, so that the router has a
+# second access point above the one next to the VSS rail
+PIN_TRACK = 3
+
 
 def wider(*pairs):
     """The larger NMOS and the larger PMOS of several (NMOS, PMOS) widths."""
@@ -214,7 +218,7 @@ def master(row):
 def slave(row):
     """Stage 3 and the output buffers."""
     slave_stage(row)
-    return Half({"F": "s_c4"}, outputs(row))
+    return Half({"F": "s_c4", "F_far": "s_c0"}, outputs(row))
 
 
 def joins(master_, slave_, rotated=False):
@@ -224,8 +228,9 @@ def joins(master_, slave_, rotated=False):
     if not rotated:
         steps = [("wire", "Metal2", "TL", "F", master_.columns["F"], slave_.columns["F"])]
         return steps + [("route", {net: [first, last]}) for net, first, last in LINKS]
-    steps = [("wire", "Metal2", "TL", "F", "s_c0", slave_.columns["F"]),
-             ("wire", "Metal2", "TL", "F", master_.columns["F"], "s_c0")]
+    far = slave_.columns["F_far"]
+    steps = [("wire", "Metal2", "TL", "F", far, slave_.columns["F"]),
+             ("wire", "Metal2", "TL", "F", master_.columns["F"], far)]
     return steps + [("route", {net: [first, FAR.get(last, last)]}) for net, first, last in LINKS]
 
 
@@ -233,11 +238,6 @@ def layout(rules, frame):
     """(shapes, labels) of the linear placement: the halves side by side in one row, with a pin on one
     strap of each output."""
     return synth.linear(sys.modules[__name__], rules, frame)
-
-
-# Metal1 track that an output's strap reaches, so that the router has a
-# second access point above the one next to the VSS rail
-PIN_TRACK = 3
 
 
 def pin(row, name, net):
