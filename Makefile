@@ -132,7 +132,8 @@ docs: block
 # Checks
 # --------------------------------------------------------------
 
-unit:
+# The power-up bench's test runs the extracted TSPC divider
+unit: extract
 	$(PYTHON) -m pytest -q tests
 
 # The Liberty is characterised again only where it is older than its sources

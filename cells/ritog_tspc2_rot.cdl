@@ -29,10 +29,15 @@ MP4 F B VDD VDD sg13_lv_pmos w=1.80u l=0.13u ng=2
 MN4 F CKI X3 VSS sg13_lv_nmos w=1.20u l=0.13u ng=2
 MN5 X3 B VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=2
 
+* keeper of F while CLK is low
+MPK1 F CKI K1 VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+MPK2 K1 FN VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+MNK F FN X3 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+
 * well and substrate ties under the three rails, given the block's width
-XW0 VDD VDD ntap1 w=0.3u l=12.96u
-XS0 VSS VSS ptap1 w=0.3u l=12.96u
-XS1 VSS VSS ptap1 w=0.3u l=12.96u
+XW0 VDD VDD ntap1 w=0.3u l=13.92u
+XS0 VSS VSS ptap1 w=0.3u l=13.92u
+XS1 VSS VSS ptap1 w=0.3u l=13.92u
 
 * output buffers, off the loop
 MNFN FN F VSS VSS sg13_lv_nmos w=1.34u l=0.13u ng=2

@@ -93,7 +93,7 @@ a strap keeps 0.26 um from the stack, above Mn.b (0.21 um).
 3 Rotated blocks
 ================
 
-``ritog_tff2_rot`` (21.12 um by 7.56 um) and ``ritog_tspc2_rot`` (12.96 um by
+``ritog_tff2_rot`` (21.12 um by 7.56 um) and ``ritog_tspc2_rot`` (13.92 um by
 7.56 um) are blocks of two rows (LEF class BLOCK) that tie their own wells.
 Their Metal1 rails are 0.44 um wide and run across the full width, VSS on the
 bottom and top edges and VDD on the middle line, as in a row placed R0 with a

@@ -85,7 +85,7 @@ for the power-up run.
        low before a high pulse and high before a low one
      - ``min_pulse_width``, high and low
    * - Leakage
-     - 1 or 2
+     - 1 to 3
      - an operating point of the four states, set from the walk
      - ``leakage_power`` in each state and their mean
    * - Energy check
@@ -148,7 +148,10 @@ The figures are defined as the table below gives them. Every entry that
        taken from a transient walk through them and given as ``.nodeset``.
        A state that the operating point loses, as a dynamic divider's can,
        is solved again with its floating gate nets held at their walked
-       levels by sources, whose currents are left out.
+       levels by sources, whose currents are left out. A state still lost is
+       solved once more with gmin and source stepping off, so that Newton's
+       method starts from the nodesets alone. A keeper's latch can need
+       this, because the stepping can settle it in its other state.
    * - ``min_pulse_width``
      - The shortest pulse, measured between mid-rail crossings, after which Q
        ends at the new state with a delay no more than 10% above that of a
@@ -275,6 +278,34 @@ sooner than it rises (103.3 against 131.7 ps in the run of case 66 of the
 design review), and its setup of 5.1 ps does not make up the difference. The second path therefore lies about 10% above
 the search, which is also held back by the outputs' level windows (case 61 of
 the design review).
+
+``ritog powerup ritog_tspc2`` checks that a TSPC divider comes out of power-up
+in state 0 and divides from its first clock edge. The supply ramps linearly
+from 0 V to the corner's VDD over the given time with every node at 0 V, and
+CLK is held at 0 V through the ramp and for 2 ns after it. A 50% clock at
+250 MHz with straight 40 ps edges then gives four active edges, with 10 fF on Q
+and on QN and a longest time step of 20 ps. Under ``signoff`` the bench reads
+``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST``, ``$SIGNOFF_VDD``, ``$SIGNOFF_DIR``
+and the ramp from ``$SIGNOFF_RAMP``, and a missing or unreadable value fails
+the run. A divider without the loop node F, such as ``ritog_tff2``, is
+refused. The bench prints the figures in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``f_level``
+     - F as a share of VDD where the first clock edge begins
+   * - ``q_level``
+     - Q as a share of VDD at the same moment
+   * - ``transitions_1`` to ``transitions_3``
+     - Crossings of VDD/2 by Q in either sense over one input period from the
+       start of the first, second and third active edge
+
+A runt that passes VDD/2 and returns counts as two crossings. The limits
+(``f_level`` at least 0.9, ``q_level`` within 0.1 of 0, exactly one crossing in
+each period) are rows of ``signoff/ritog.toml`` at ramps of 0.3, 10 and 200 ns.
 
 6 Results
 =========
@@ -696,6 +727,11 @@ looked into; the run time of each cell is read again at every landing.
 
 ``verilog/ritog.v`` holds a model of every slice. A divider is one state bit
 that starts at 0 and inverts on its clock edge, with Q and QN buffered from it.
+The bit is a user-defined primitive (``ritog_toggle_fall`` or
+``ritog_toggle_rise``) whose table inverts it only when CLK goes from 1 to 0 or
+from 0 to 1. A step of the clock out of or into x or z leaves it, because a
+testbench clock declared as ``reg clk = 0`` steps from x to 0 at time 0 and an
+``always @(negedge CLK)`` block would toggle there.
 Its ``specify`` block gives the delays of CLK to Q and to QN at the middle grid
 point (40 ps, 4 fF) of the typical Liberty, the high and low pulse widths at
 10 ps as ``$width`` checks and ``min_period`` as a ``$period`` check. The tap,

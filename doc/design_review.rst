@@ -531,4 +531,25 @@ cases 61 to 68. The reviewer did not run DRC, LVS or ``signoff``.
      - The documents give outline areas, and the block document states the end caps.
      - None needed.
 
+10 Repairs after the placements
+===============================
+
+The faults below were found in the released views after the placements
+landed, and each was repaired with a bench of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 69
+     - With CLK low, power-up left F at 0.53 of VDD and Q gave a runt at the first edge. Verilog took x to 0 as an edge.
+     - moderate
+     - Keeper on F. The model toggles only where CLK changes between 0 and 1.
+     - Rows ``*_powerup_*``; ``tests/test_verilog_clock.py``.
+
 The last column of each table is kept up to date as the steps of the build order land.

@@ -214,12 +214,16 @@ next to B) and MN2 (on A). The slave half is stage 3, whose node F is pulled
 up by MP4 on B and down through MN4 (on CKI) and MN5 (on B). F feeds stage 1
 and is the only net of the loop that leaves it: FN is an inverter of F and FP
 an inverter of FN, QN is driven from FN and Q from FP, so that the stated load
-of 10 fF on each output stays off the loop. F rises with VDD at power-up while
-CLK is low (MP4 charges it while B is still low), so Q is the inverse of F and
-the slice powers up in state 0, as its ``start`` in ``signoff/ritog.toml``,
-its Liberty and its Verilog model take it. ``ritog lib`` checks the power-up
-state of every divider at both corners. The ports are those of
-``ritog_tff2``.
+of 10 fF on each output stays off the loop. While CLK is low a keeper holds F
+from FN. MPK1 (on CKI) and MPK2 (on FN) in series pull F up, and MNK (on FN)
+pulls it down through MN5, which the precharged B keeps on. The keeper is off
+while CLK is high, so it does not oppose F's edges. As VDD ramps with CLK low
+the keeper takes F to VDD, so Q, the inverse of F, stays low and the slice
+powers up in state 0, as its ``start`` in ``signoff/ritog.toml``, its Liberty
+and its Verilog model take it. The power-up rows of ``signoff/ritog.toml``
+hold F above 90% of VDD and exactly one transition of Q at each of the first
+three clock edges, at both corners with supply ramps of 0.3, 10 and 200 ns, in
+both placements. The ports are those of ``ritog_tff2``.
 
 The finger plan is given in the table below, as ``SIZES`` in
 ``ritog/slices/tspc2.py`` and ``cells/ritog_tspc2.cdl`` hold it.
@@ -245,6 +249,9 @@ The finger plan is given in the table below, as ``SIZES`` in
    * - Stage 3 (MN4, MN5; MP4)
      - 2 and 2 of 0.60 um
      - 2 of 0.90 um
+   * - Keeper (MNK; MPK1, MPK2)
+     - 1 of 0.30 um
+     - 1 and 1 of 0.30 um
    * - FN
      - 2 of 0.67 um
      - 2 of 0.60 um
@@ -263,7 +270,7 @@ path that starts when F rises, so that output is now high for 195.7 ps and
 the other for 202.6 ps. Widening the output inverters as well skewed them too
 far the other way.
 
-The slice is 43 sites wide (20.64 um), so a PMOS at one end lies more than
+The slice is 46 sites wide (22.08 um), so a PMOS at one end lies more than
 LU.a allows from a tap beyond the other end, and it carries an ``ntap1`` and a
 ``ptap1`` under its rails as ``ritog_tff2`` does. Its stages are dynamic, so it
 also has a lowest input rate. At 25% edges it divides down to 0.965 MHz
@@ -347,9 +354,9 @@ drawn layout.
      - 159.67 um2
      - MB, D, CKNB, CKPT, CKNT, CKPB
    * - ``ritog_tspc2_rot``
-     - 27 sites, 12.96 um
+     - 29 sites, 13.92 um
      - 2 rows, 7.56 um
-     - 97.98 um2
+     - 105.24 um2
      - F, B, CKI
 
 The static divider's clock buffer stays in its master half, so its four clock

@@ -15,6 +15,7 @@ COMMANDS = {
     "verilog":    ("ritog.views.verilog",          "write the Verilog models from the typical Liberty"),
     "bench":      ("ritog.characterise.benches",   "run a divide bench, alone or under signoff"),
     "rate":       ("ritog.characterise.benches",   "find a divider's maximum toggle rate and check it on a second path"),
+    "powerup":    ("ritog.characterise.powerup",   "ramp the supply with the clock low and count Q's first edges"),
     "wire":       ("ritog.wire",                   "report a routed net's parasitics against a hand estimate"),
     "placements": ("ritog.placements",             "compare the linear and rotated placements of the dividers"),
 }

@@ -696,3 +696,64 @@ def test_walk_that_misses_a_state_refused(monkeypatch, tmp_path, toggle_at):
     monkeypatch.setattr(kit, "run", lambda folder, text: walk_waves(cell, folder, toggle_at))
     with pytest.raises(MeasureError):
         divider.walk(cell, kit.corner("typ_1p20V_25C"), tmp_path)
+
+
+# --------------------------------------------------------------
+# Leakage of lost states
+# --------------------------------------------------------------
+
+STATES = [(0, 0), (1, 1), (0, 1), (1, 0)]
+
+
+def fake_points(passes, calls):
+    """operating_points that loses, in each pass, the states listed for it."""
+    def points(cell, corner, folder, order, walked, holds, newton=False):
+        calls.append((Path(folder).name, dict(holds), newton))
+        lost = passes[len(calls) - 1]
+        return {key: 1e-9 * (index + 1) + len(calls) * 1e-12 for index, key in enumerate(order)
+                if index not in lost}, list(lost)
+    return points
+
+
+def leakage_with(monkeypatch, passes, floating_nets):
+    calls = []
+    monkeypatch.setattr(divider, "operating_points", fake_points(passes, calls))
+    monkeypatch.setattr(divider, "floating", lambda cell, levels, vdd: list(floating_nets))
+    corner = kit.Corner("typ", "tt", VDD, 25.0)
+    found = divider.leakage(CELL, corner, "leak", {key: {} for key in STATES})
+    return found, calls
+
+
+def test_static_state_lost_by_stepping_is_solved_by_newton(monkeypatch):
+    found, calls = leakage_with(monkeypatch, [[0], [0], []], [])
+    assert [name for name, _, _ in calls] == ["op", "held", "newton"]
+    assert calls[2][2] is True and calls[1][2] is False
+    assert found[(0, 0)] == pytest.approx(1e-9 + 3e-12)
+    assert found[(1, 1)] == pytest.approx(2e-9 + 1e-12)
+
+
+def test_held_state_keeps_its_held_figure(monkeypatch):
+    found, calls = leakage_with(monkeypatch, [[3], []], ["b"])
+    assert [name for name, _, _ in calls] == ["op", "held"]
+    assert calls[1][1] == {3: ["b"]}
+    assert found[(1, 0)] == pytest.approx(4e-9 + 2e-12)
+
+
+def test_state_lost_in_every_pass_fails(monkeypatch):
+    with pytest.raises(MeasureError, match="state 0 with clock 0 is lost"):
+        leakage_with(monkeypatch, [[0, 2], [0], [0]], [])
+
+
+def test_newton_pass_leaves_the_states_held_before(monkeypatch):
+    found, calls = leakage_with(monkeypatch, [[0, 3], [0], []], ["b"])
+    assert calls[2][1] == {0: ["b"]}
+    assert found[(1, 0)] == pytest.approx(4e-9 + 2e-12)
+    assert found[(0, 0)] == pytest.approx(1e-9 + 3e-12)
+
+
+def test_copies_lost_only_in_a_later_pass_keep_their_first_figure(monkeypatch):
+    found, calls = leakage_with(monkeypatch, [[0], [0, 1], [1, 2]], [])
+    assert [name for name, _, _ in calls] == ["op", "held", "newton"]
+    assert found[(1, 1)] == pytest.approx(2e-9 + 1e-12)
+    assert found[(0, 1)] == pytest.approx(3e-9 + 1e-12)
+    assert found[(0, 0)] == pytest.approx(1e-9 + 3e-12)

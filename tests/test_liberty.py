@@ -79,7 +79,7 @@ def test_specify_takes_the_middle_entry():
     assert "$width (negedge CLK, 0.100);" in models
     assert "$period (negedge CLK, 0.300);" in models
     assert "module ritog_fill4 ();" in models
-    assert "always @(posedge CLK)" in models
+    assert "ritog_toggle_rise toggle (state, CLK);" in models and "(01) : 0     : 1;" in models
     assert "$period (posedge CLK, 0.300);" in models
 
 

@@ -107,3 +107,16 @@ def test_wide_contact_keeps_gate_poly_clear(rules):
     beyond = activ & db.Region(db.Box(-10000, plan.n_bottom + 300, 10000, plan.n_top))
     assert not beyond.is_empty()
     assert poly.separation_check(beyond, rules.poly_to_activ).is_empty()
+
+
+@pytest.mark.parametrize("supply, n, p, reaches_vss, reaches_vdd", [
+    ("p", "X", "VDD", False, True),
+    ("n", "VSS", "Y", True, False),
+    (True, "VSS", "VDD", True, True),
+    (False, "X", "Y", False, False),
+])
+def test_supply_takes_only_the_named_side_to_its_rail(rules, supply, n, p, reaches_vss, reaches_vdd):
+    column = Row("test", rules, FRAME).widths(300, 300).contact("keeper", n, p, supply=supply)
+    straps = [shape.box for shape in column.shapes if shape.layer == "Metal1"]
+    assert any(strap.bottom == 0 for strap in straps) == reaches_vss
+    assert any(strap.top == FRAME.height for strap in straps) == reaches_vdd

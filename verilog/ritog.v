@@ -5,17 +5,54 @@
 
 `timescale 1ns/1ps
 
+primitive ritog_toggle_fall (state, CLK);
+  output state;
+  input  CLK;
+  reg    state;
+
+  // power-up state of the sign-off configuration
+  initial state = 1'b0;
+
+  // Only CLK from 1 to 0 toggles. A step out of or into x or z, such as a
+  // testbench clock taking its first value, keeps the state.
+  table
+  // CLK    state : next
+     (10) : 0     : 1;
+     (10) : 1     : 0;
+     (0?) : ?     : -;
+     (1x) : ?     : -;
+     (x?) : ?     : -;
+  endtable
+endprimitive
+
+primitive ritog_toggle_rise (state, CLK);
+  output state;
+  input  CLK;
+  reg    state;
+
+  // power-up state of the sign-off configuration
+  initial state = 1'b0;
+
+  // Only CLK from 0 to 1 toggles. A step out of or into x or z, such as a
+  // testbench clock taking its first value, keeps the state.
+  table
+  // CLK    state : next
+     (01) : 0     : 1;
+     (01) : 1     : 0;
+     (1?) : ?     : -;
+     (0x) : ?     : -;
+     (x?) : ?     : -;
+  endtable
+endprimitive
+
 `celldefine
 module ritog_tff2 (CLK, Q, QN);
   input  CLK;
   output Q, QN;
 
-  // power-up state of the sign-off configuration
-  reg state;
-  initial state = 1'b0;
+  wire state;
 
-  always @(negedge CLK)
-    state <= ~state;
+  ritog_toggle_fall toggle (state, CLK);
 
   buf (Q, state);
   not (QN, state);
@@ -35,21 +72,18 @@ module ritog_tspc2 (CLK, Q, QN);
   input  CLK;
   output Q, QN;
 
-  // power-up state of the sign-off configuration
-  reg state;
-  initial state = 1'b0;
+  wire state;
 
-  always @(posedge CLK)
-    state <= ~state;
+  ritog_toggle_rise toggle (state, CLK);
 
   buf (Q, state);
   not (QN, state);
 
   specify
-    (posedge CLK => (Q : QN)) = (0.242, 0.246);
-    (posedge CLK => (QN : Q)) = (0.197, 0.189);
-    $width (posedge CLK, 0.069);
-    $width (negedge CLK, 0.084);
+    (posedge CLK => (Q : QN)) = (0.254, 0.254);
+    (posedge CLK => (QN : Q)) = (0.205, 0.201);
+    $width (posedge CLK, 0.074);
+    $width (negedge CLK, 0.086);
     $period (posedge CLK, 0.162);
   endspecify
 endmodule
@@ -60,12 +94,9 @@ module ritog_tff2_rot (CLK, Q, QN);
   input  CLK;
   output Q, QN;
 
-  // power-up state of the sign-off configuration
-  reg state;
-  initial state = 1'b0;
+  wire state;
 
-  always @(negedge CLK)
-    state <= ~state;
+  ritog_toggle_fall toggle (state, CLK);
 
   buf (Q, state);
   not (QN, state);
@@ -85,22 +116,19 @@ module ritog_tspc2_rot (CLK, Q, QN);
   input  CLK;
   output Q, QN;
 
-  // power-up state of the sign-off configuration
-  reg state;
-  initial state = 1'b0;
+  wire state;
 
-  always @(posedge CLK)
-    state <= ~state;
+  ritog_toggle_rise toggle (state, CLK);
 
   buf (Q, state);
   not (QN, state);
 
   specify
-    (posedge CLK => (Q : QN)) = (0.244, 0.248);
-    (posedge CLK => (QN : Q)) = (0.199, 0.191);
-    $width (posedge CLK, 0.069);
-    $width (negedge CLK, 0.084);
-    $period (posedge CLK, 0.161);
+    (posedge CLK => (Q : QN)) = (0.256, 0.256);
+    (posedge CLK => (QN : Q)) = (0.206, 0.202);
+    $width (posedge CLK, 0.074);
+    $width (negedge CLK, 0.086);
+    $period (posedge CLK, 0.165);
   endspecify
 endmodule
 `endcelldefine

@@ -328,20 +328,28 @@ def leakage(cell, corner, folder, starts):
     # A dynamic cell loses a state at its operating point, since nothing drives the net that stores it. Such
     # a state is solved again with its floating gate nets held at their walked levels by sources of their
     # own, whose currents the supply current leaves out.
+    # A static state can be lost too, where gmin stepping leads the op away from its nodesets to the
+    # latch's other state; it is solved once more by Newton's method from the nodesets alone.
     found, lost = operating_points(cell, corner, Path(folder) / "op", order, walked, {})
     if lost:
         holds = {k: floating(cell, walked[k], corner.vdd) for k in lost}
         again, still = operating_points(cell, corner, Path(folder) / "held", order, walked, holds)
+        still = [k for k in lost if k in still]
+        found |= {order[k]: again[order[k]] for k in lost if k not in still}
+        if still:
+            again, left = operating_points(cell, corner, Path(folder) / "newton", order, walked,
+                                           {k: holds[k] for k in still}, newton=True)
+            found |= {order[k]: again[order[k]] for k in still if k not in left}
+            still = [k for k in still if k in left]
         if still:
             level, state = order[still[0]]
             raise MeasureError(f"state {state} with clock {level} is lost at the operating point ({folder})")
-        found |= {order[k]: again[order[k]] for k in lost}
     return found
 
 
-def operating_points(cell, corner, folder, order, walked, holds):
+def operating_points(cell, corner, folder, order, walked, holds, newton=False):
     """({(clock, state): watts} of the states held, [indices of the states lost]), from one op of four copies.
-    holds: {index: nets held at their walked levels}."""
+    holds: {index: nets held at their walked levels}. newton turns off gmin and source stepping."""
     lines = [f"* {cell.name} leakage in each state", kit.header(corner).rstrip(), f'.include "{cell.netlist}"', "vvss vss 0 0"]
     for k, (level, state) in enumerate(order):
         copy = " ".join(port.lower() + ("" if port.lower() == "vss" else str(k)) for port in cell.ports)
@@ -350,6 +358,8 @@ def operating_points(cell, corner, folder, order, walked, holds):
         lines += [f"vhold{k}_{net} xs{k}.{net} 0 {walked[k][net]:.6g}" for net in stored]
         lines += [f".nodeset v(xs{k}.{net})={walked[k][net]:.6g}" for net in cell.nets if net not in stored]
         lines += [f".nodeset v(q{k})={walked[k]['q']:.6g} v(qn{k})={walked[k]['qn']:.6g}"]
+    if newton:
+        lines.append(".option gminsteps=0 srcsteps=0")
     lines += [".control", "op"]
     lines += [f"print i(vvdd{k}) v(q{k}) v(qn{k})" for k in range(4)]
     lines += ["quit", ".endc", ".end", ""]

@@ -192,7 +192,8 @@ class Row:
         """A source-drain column: contacts on the NMOS (net n) and PMOS (net p).
 
         through joins both straps over the middle lane; supply takes them to the
-        rails; reach extends a strap into lanes; vias puts a via at each lane."""
+        rails, or only one side's where it is "n" or "p"; reach extends a strap
+        into lanes; vias puts a via at each lane."""
         rules, plan = self.rules, self.plan
         column = Column(name, "contact", align=align)
         column.n_run = self._run("n", n is not None, contact=n not in (None, INTERNAL))
@@ -225,11 +226,11 @@ class Row:
             # BL and TL pads lie along the rail, so the strap stops at the pad's edge.
             reach_y = rules.via1_pad_short // 2 if y in edge_lanes else rules.via1_pad_long // 2
             spans[side] = [min(spans[side][0], y - reach_y), max(spans[side][1], y + reach_y)]
-        if supply:
-            if "n" in spans:
-                spans["n"][0] = 0
-            if "p" in spans:
-                spans["p"][1] = self.frame.height
+        railed = "np" if supply is True else (supply or "")
+        if "n" in spans and "n" in railed:
+            spans["n"][0] = 0
+        if "p" in spans and "p" in railed:
+            spans["p"][1] = self.frame.height
         if through:
             if not (n and p and n == p and n != INTERNAL):
                 raise RowError(f"{self.name}/{name}: a through strap needs one net on both rows")

@@ -5,6 +5,7 @@
 import sys
 
 from ritog import synth
+from ritog.draw.row import INTERNAL
 from ritog.draw.shapes import Label, Shape, box
 from ritog.synth import Half
 
@@ -17,6 +18,7 @@ SIZES = {
     "stage1":  {"n": 600, "p_feedback": 750, "p_clock": 835},
     "stage2":  {"n": 500, "p": 600},
     "stage3":  {"n": 600, "p": 900},
+    "keeper":  (300, 300),
     "fn":      (670, 600),
     "fp":      (325, 490),
     "output":  (400, 600),
@@ -150,10 +152,12 @@ def master_stages(row):
 
 
 def slave_stage(row):
-    """Stage 3: MP4 over MN5 on B, with MN4 on CKI alone at each end.
+    """Stage 3: MP4 over MN5 on B, with MN4 on CKI alone at each end, then the keeper of F.
 
     The two NMOS ends and the two PMOS drains of F are joined by Metal1 in
-    TL and by the Metal2 wire in TL that comes from the master's MP1 gate."""
+    TL and by the Metal2 wire in TL that comes from the master's MP1 gate.
+    The keeper holds F from FN while CLK is low: MPK1 on CKI lies under the
+    last MN4 gate, and MPK2 and MNK on FN share one gate, MNK ending on X3."""
     stage3 = SIZES["stage3"]
     row.widths(stage3["n"], stage3["p"])
     row.contact("s_c0", "F", None, reach=("TL",), vias=("TL",))
@@ -163,10 +167,15 @@ def slave_stage(row):
     row.contact("s_c2", "VSS", "VDD", supply=True)
     row.gate("s_g2", "B", "B", pads=[("np", "ML", 0, False)])
     row.contact("s_c3", "X3", "F", reach=("TL",), vias=("N1",))
-    row.gate("s_g3", "CKI", None, pads=[("n", "BL", 0, True)])
-    row.contact("s_c4", "F", None, reach=("TL",), vias=("TL",))
+    row.widths(stage3["n"], SIZES["keeper"][1])
+    row.gate("s_g3", "CKI", "CKI", pads=[("np", "BL", 0, True)])
+    row.contact("s_c4", "F", INTERNAL, reach=("TL",), vias=("TL",))
+    row.widths(*SIZES["keeper"])
+    row.gate("k_g0", "FN", "FN", pads=[("np", "TL", 0, True)])
+    row.contact("k_c0", "X3", "VDD", vias=("N1",), supply="p")
 
     row.wire("Metal2", "N1", "X3", "s_c1", "s_c3")
+    row.wire("Metal2", "N1", "X3", "s_c3", "k_c0")
     row.wire("Metal2", "BL", "CKI", "s_g0", "s_g3")
     row.wire("Metal1", "ML", "B", "s_g1", "s_g2")
     row.wire("Metal1", "TL", "F", "s_c0", "s_c1")
@@ -180,8 +189,8 @@ def slave_stage(row):
 def outputs(row):
     """FN and FP from F in two fingers each, then QN from FN and Q from FP in four.
 
-    F rises with VDD at power-up while CLK is low, so Q is the inverse of F
-    and the slice powers up in state 0. F comes in on Metal1 in ML from the
+    The keeper takes F to VDD at power-up while CLK is low, so Q is the inverse
+    of F and the slice powers up in state 0. F comes in on Metal1 in ML from the
     slave's last strap. FN reaches the gates of FP and QN on Metal2 in ML, FP
     those of Q on Metal2 in TL."""
     row.widths(*SIZES["fn"]).contact("fn_c0", "VSS", "VDD", supply=True)
@@ -216,9 +225,12 @@ def master(row):
 
 
 def slave(row):
-    """Stage 3 and the output buffers."""
+    """Stage 3, its keeper and the output buffers. FN reaches the keeper's gate on Metal2 in TL."""
     slave_stage(row)
-    return Half({"F": "s_c4", "F_far": "s_c0"}, outputs(row))
+    pins = outputs(row)
+    row.dogleg("fn_c1", "FN", "P1", "TL")
+    row.wire("Metal2", "TL", "FN", "k_g0", "fn_c1")
+    return Half({"F": "s_c4", "F_far": "s_c0"}, pins)
 
 
 def joins(master_, slave_, rotated=False):

@@ -16,6 +16,9 @@ TYPICAL = ROOT / "lib" / "ritog_typ_1p20V_25C.lib"
 # Grid point whose delays the specify block gives: the middle slew and load
 POINT = (1, 1)
 
+# The state bit of a divider, one primitive for each clock edge
+PRIMITIVES = {"negedge": "ritog_toggle_fall", "posedge": "ritog_toggle_rise"}
+
 
 def entry(group, kind):
     """The value of a 2-D table at POINT, or of a 1-D one at its first entry, in ns."""
@@ -29,14 +32,48 @@ def entry(group, kind):
     return values[POINT[0] * width + POINT[1]]
 
 
-def divider_module(cell):
-    """A divider's model: one state bit toggled by its clock edge, with Liberty's delays and pulse widths."""
-    name = cell.names[0]
+def edge_of(cell):
+    """posedge or negedge, the clock edge on which a divider toggles."""
     flop = cell.one("ff")
     clocked = flop.attributes.get("clocked_on", "").replace(" ", "")
     if clocked not in ("CLK", "!CLK") or flop.attributes.get("next_state") != "IQN":
-        raise liberty.LibertyError(f"{name} is not a toggle on CLK")
-    edge = "negedge" if clocked == "!CLK" else "posedge"
+        raise liberty.LibertyError(f"{cell.names[0]} is not a toggle on CLK")
+    return "negedge" if clocked == "!CLK" else "posedge"
+
+
+def toggle_primitive(edge):
+    """A state bit that inverts when CLK goes from 1 to 0 (negedge) or from 0 to 1 (posedge)."""
+    active = "10" if edge == "negedge" else "01"
+    start, finish = active
+    words = "1 to 0" if edge == "negedge" else "0 to 1"
+    return [
+        f"primitive {PRIMITIVES[edge]} (state, CLK);",
+        "  output state;",
+        "  input  CLK;",
+        "  reg    state;",
+        "",
+        "  // power-up state of the sign-off configuration",
+        "  initial state = 1'b0;",
+        "",
+        f"  // Only CLK from {words} toggles. A step out of or into x or z, such as a",
+        "  // testbench clock taking its first value, keeps the state.",
+        "  table",
+        "  // CLK    state : next",
+        f"     ({active}) : 0     : 1;",
+        f"     ({active}) : 1     : 0;",
+        f"     ({finish}?) : ?     : -;",
+        f"     ({start}x) : ?     : -;",
+        "     (x?) : ?     : -;",
+        "  endtable",
+        "endprimitive",
+        "",
+    ]
+
+
+def divider_module(cell):
+    """A divider's model: one state bit toggled by its clock edge, with Liberty's delays and pulse widths."""
+    name = cell.names[0]
+    edge = edge_of(cell)
     paths = []
     for pin, other in (("Q", "QN"), ("QN", "Q")):
         timing = cell.one("pin", pin).one("timing")
@@ -52,12 +89,9 @@ def divider_module(cell):
         "  input  CLK;",
         "  output Q, QN;",
         "",
-        "  // power-up state of the sign-off configuration",
-        "  reg state;",
-        "  initial state = 1'b0;",
+        "  wire state;",
         "",
-        f"  always @({edge} CLK)",
-        "    state <= ~state;",
+        f"  {PRIMITIVES[edge]} toggle (state, CLK);",
         "",
         "  buf (Q, state);",
         "  not (QN, state);",
@@ -92,6 +126,8 @@ def models(text, source):
     ]
     if missing := [name for name in DIVIDERS if name not in timed]:
         raise liberty.LibertyError(f"the Liberty lacks {', '.join(missing)}")
+    for edge in sorted({edge_of(timed[name]) for name in DIVIDERS}):
+        lines += toggle_primitive(edge)
     for name in LIBRARY:
         lines += divider_module(timed[name]) if name in DIVIDERS else empty_module(name)
     if strangers := sorted(set(timed) - set(LIBRARY)):
