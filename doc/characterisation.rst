@@ -73,8 +73,9 @@ for the power-up run.
        or 1), from which the other runs start
    * - Table
      - 9, one a grid point, in 3 processes (one a slew, its loads in turn)
-     - four clock edges 1 ns apart at the grid slew from state 0 with the
-       clock low, both outputs at the grid load
+     - two clock cycles (eight edges 1 ns apart) at the grid slew from
+       state 0 with the clock low, both outputs at the grid load, each arc
+       taken on the second cycle
      - delay and slew of Q and QN, rise and fall; internal energy; clock
        energy; pin capacitance
    * - Pulse width
@@ -123,7 +124,15 @@ be read stops ``ritog lib``.
 =============
 
 The figures are defined as the table below gives them. Every entry that
-``signoff``'s check arcs simulates again is defined as that check measures it.
+``signoff``'s check arcs simulates again is defined as that check measures it,
+except that a delay, a slew and an output's energy are taken on the second
+clock cycle of a table run, not on the first edge after the start nets. The
+first edge misses the charge that earlier cycles leave on a dynamic cell's
+inner nets. In ``ritog_tspc2`` the evaluation of B leaves the stack node X2
+below 0 V, and B shares its charge at the next rising edge, which slows the
+fall of F. ``ritog running`` (rows ``*_running_tables`` of
+``signoff/ritog.toml``) holds every delay and slew table to the cell on a
+running clock at 500 MHz and 1 GHz, within 5% or 2 ps.
 
 .. list-table::
    :header-rows: 1
@@ -313,8 +322,8 @@ each period) are rows of ``signoff/ritog.toml`` at ramps of 0.3, 10 and 200 ns.
 6.1 ritog_tff2
 --------------
 
-The Liberty figures below are those of the committed files, made by ``make
-refresh`` on the tree that commit 9987bea holds (the files name ``make lib at
+The Liberty figures below were those of the committed files, made by ``make
+refresh`` on the tree that commit 9987bea holds (the files named ``make lib at
 commit 9538c38 with changes``, the changes being the resize of Section 6.4) on
 8 cores. Delays and slews are given at the smallest grid point (10 ps, 1 fF)
 and the largest (120 ps, 10 fF).
@@ -391,10 +400,11 @@ its ``max_capacitance`` (case 31 of the design review).
 6.2 ritog_tspc2
 ---------------
 
-The Liberty figures below were made by ``make lib at commit a35c2cb`` (through
-``make refresh``) on 8 cores, where ``ritog lib`` took 249 s for both cells
-and both corners. Delays are given at the smallest and the largest grid
-point.
+The Liberty figures below are those of the committed files, made by ``make
+lib at commit 3c59979 with changes`` (the files name it, the changes being the
+second-cycle table runs of Section 2) on 8 cores, where ``ritog lib`` took
+188 s for the four dividers and both corners. Delays are given at the
+smallest and the largest grid point.
 
 .. list-table::
    :header-rows: 1
@@ -403,70 +413,92 @@ point.
      - ``typ_1p20V_25C``
      - ``slow_1p08V_125C``
    * - CLK to Q, rise (smallest / largest)
-     - 223.8 / 282.2 ps
-     - 360.5 / 430.6 ps
+     - 240.1 / 298.6 ps
+     - 390.0 / 460.2 ps
    * - CLK to Q, fall
-     - 227.5 / 287.0 ps
-     - 363.9 / 436.3 ps
+     - 235.8 / 295.4 ps
+     - 377.3 / 449.8 ps
    * - CLK to QN, rise
-     - 179.0 / 238.4 ps
-     - 285.7 / 357.2 ps
+     - 186.9 / 246.8 ps
+     - 298.7 / 370.6 ps
    * - CLK to QN, fall
-     - 169.7 / 231.8 ps
-     - 272.5 / 348.6 ps
+     - 184.8 / 247.8 ps
+     - 300.3 / 377.6 ps
    * - ``min_pulse_width`` high at 10 ps (40 / 120 ps)
-     - 69.2 ps (78.2 / 143.4 ps)
-     - 115.3 ps (121.0 / 170.0 ps)
+     - 74.5 ps (80.1 / 143.4 ps)
+     - 124.0 ps (127.0 / 174.1 ps)
    * - ``min_pulse_width`` low at 10 ps (40 / 120 ps)
-     - 84.1 ps (88.3 / 143.4 ps)
-     - 136.6 ps (136.6 / 174.1 ps)
+     - 86.1 ps (88.3 / 143.4 ps)
+     - 140.0 ps (140.0 / 174.1 ps)
    * - ``min_period``
-     - 161.38 ps (6.197 GHz)
-     - 263.25 ps (3.799 GHz)
+     - 162.48 ps (6.155 GHz)
+     - 269.17 ps (3.715 GHz)
    * - Leakage with CLK low, state 0 / state 1
-     - 74.5 / 0.90 nW
-     - 5.75 / 4.23 nW
+     - 0.83 / 0.94 nW
+     - 4.59 / 4.54 nW
    * - Leakage with CLK high, state 0 / state 1
-     - 0.77 nW / 23.3 uW
-     - 3.82 nW / 9.42 uW
+     - 0.77 nW / 23.4 uW
+     - 3.82 nW / 9.44 uW
    * - CLK capacitance
      - 4.81 fF
      - 4.65 fF
    * - Energy a clock cycle at 40 ps and 4 fF, free-running / from the tables
-     - 97.35 / 96.36 fJ
-     - 78.19 / 77.28 fJ
+     - 99.89 / 99.55 fJ
+     - 80.31 / 79.94 fJ
 
-The divide bench and the 7-step search on the extracted netlist of commit
-83c69be gave the maximum toggle rates in the table below, against the
-specification's 5.0 GHz typical and 3.0 GHz slow.
+The keeper on F (``doc/frame.rst``, Section 5) and the second-cycle tables
+changed the cell's figures against the Liberty of commit bb571ac. The keeper
+loads F, and the second cycle adds the charge that X2 shares with B (Section
+3), so in both placements the edges that follow a fall of F (Q rising, QN
+falling) are 5.6 to 10.1% later than before, against 2.6 to 4.5% for the
+other edges. The first edge after the start nets, which signoff's check arcs
+simulates, lies within 3.0% of the tables in the sign-off run of this
+change.
+
+``ritog rate`` (the divide bench and the 7-step search) on the extracted
+netlists of commit 3c59979 gave the maximum toggle rates in the table below,
+against the specification's 5.0 GHz typical and 3.0 GHz slow. The second path
+is ``ritog rate``'s own, at 25% edges. The searches from state 0 and state 1
+were not run again after the keeper.
 
 .. list-table::
    :header-rows: 1
 
-   * - Start and edge
+   * - Cell, start and edge
      - ``typ_1p20V_25C``
      - ``slow_1p08V_125C``
-   * - Power-up, 5% and 25%
-     - 6.568 GHz
-     - 4.052 GHz
-   * - Power-up, 50%
+   * - ``ritog_tspc2``, power-up, 5% and 25%
+     - 6.298 GHz
+     - 3.941 GHz
+   * - ``ritog_tspc2``, power-up, 50%
      - 6.124 GHz
-     - 3.779 GHz
-   * - State 0 and state 1, 25%
-     - 6.568 GHz
-     - 4.052 GHz
+     - 3.674 GHz
+   * - ``ritog_tspc2_rot``, power-up, 25%
+     - 6.210 GHz
+     - 3.941 GHz
+   * - ``ritog_tspc2``, second path, 1/(tCQ + tsu)
+     - 7.221 GHz (tCQ 137.5 ps), ratio 1.147
+     - 4.474 GHz (tCQ 222.5 ps), ratio 1.135
+   * - ``ritog_tspc2_rot``, second path
+     - 7.162 GHz (tCQ 138.6 ps), ratio 1.153
+     - 4.438 GHz (tCQ 224.3 ps), ratio 1.126
+
+Each setup of the second path lies at the floor of its search (1.0 ps), so
+the second path is a bound. Before the keeper the search gave 6.568 GHz
+typical and 4.052 GHz slow at 25% edges.
 
 The leakage of a dynamic divider depends on where the clock stops. With CLK
-high in state 1 (F low), nothing drives A and B, and at the operating point A
-sits at 0.02 V and B at 0.64 V, where the cell draws 23 uW through devices
-that are half on. That state dominates the mean in the Liberty (5.84 uW
-typical). Two states, with CLK low in state 1 and with CLK high in state 0,
-are lost at the operating point, and their leakage is taken with the floating
-nets held (Section 3; with CLK high in state 0 that is B). Signoff compares
-only the states that the operating point holds. Held in every state, the
-floating nets would give a mean of about 6 nW, but a clock stopped high loses
-the state within 10 us to 1 ms, so the figures of a stopped clock hold only
-for that long (case 39 of the design review).
+low the keeper holds F, so both states are static. With CLK high in state 1
+(F low), nothing drives A and B, and at the operating point A sits at 0.02 V
+and B at 0.64 V, where the cell draws 23 uW through devices that are half on.
+That state dominates the mean in the Liberty (5.85 uW typical). The state with
+CLK high and state 0 is lost at the operating point, and its leakage is taken
+with B held (Section 3). The state with CLK low and state 0 is lost at the
+first operating point too, where gmin stepping turns the keeper's latch over,
+and is solved by Newton's method from its nodesets. Signoff compares only the
+states that its own operating point holds. A clock stopped high loses the
+state within 10 us to 1 ms, so the figures of a stopped clock hold only for
+that long (case 39 of the design review).
 
 6.3 Refresh with the grid searches
 ----------------------------------
@@ -477,8 +509,8 @@ and every leakage figure came out the same. Delays moved by less than 0.03%,
 energies by less than 0.1% and output slews by up to 0.8%, the last from the
 step limit of 50 ps. The ``min_period`` figures lie on the grid of Section 3.
 They were 270.27 ps typical and 447.97 ps slow for ``ritog_tff2`` before the
-resize of Section 6.4, and are 161.50 ps typical and 263.32 ps slow for
-``ritog_tspc2``.
+resize of Section 6.4, and 161.50 ps typical and 263.32 ps slow for
+``ritog_tspc2`` before its keeper.
 
 6.4 Mismatch and the resize of ritog_tff2
 -----------------------------------------
@@ -572,8 +604,8 @@ The rotated placements brought two changes to the row cells. The master
 keeper's NMOS of ``ritog_tff2`` is 0.5 um wide, so that both placements settle
 in state 0 as VDD ramps (case 56 of the design review), and the output straps
 of ``ritog_tspc2`` reach a third Metal1 track and carry a Metal2 port (cases
-43 and 64). The committed Liberty of all four dividers was made by ``make lib
-at commit 505ab64 with changes`` (the files name it) on 8 cores. Its main
+43 and 64). The Liberty of all four dividers at that point was made by ``make
+lib at commit 505ab64 with changes`` (its files named it) on 8 cores. Its main
 figures are given in the table below, with delays at the smallest grid point
 (10 ps, 1 fF) and the energy of a free-running clock cycle at 40 ps edges and
 4 fF from the characteriser's log of the same run. Areas are those of the

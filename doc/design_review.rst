@@ -551,5 +551,10 @@ landed, and each was repaired with a bench of its own.
      - moderate
      - Keeper on F. The model toggles only where CLK changes between 0 and 1.
      - Rows ``*_powerup_*``; ``tests/test_verilog_clock.py``.
+   * - 70
+     - The TSPC's tables came from the first edge after the start nets, up to 5.6% short of later edges at the slow corner.
+     - moderate
+     - Table runs measure the second clock cycle.
+     - Rows ``*_running_tables``.
 
 The last column of each table is kept up to date as the steps of the build order land.

@@ -266,26 +266,28 @@ F rises one stage later than it falls, since it waits for B to evaluate. With
 FN's NMOS at 0.40 um a finger, the output driven from FN was high for 176 ps
 of its 400 ps period at 5 GHz and 25% edges, typical corner, and fell below
 90% of VDD inside the criterion's high window. The wider FN NMOS speeds the
-path that starts when F rises, so that output is now high for 195.7 ps and
-the other for 202.6 ps. Widening the output inverters as well skewed them too
+path that starts when F rises, so that output was then high for 195.7 ps and
+the other for 202.6 ps, before the keeper. Widening the output inverters as well skewed them too
 far the other way.
 
 The slice is 46 sites wide (22.08 um), so a PMOS at one end lies more than
 LU.a allows from a tap beyond the other end, and it carries an ``ntap1`` and a
-``ptap1`` under its rails as ``ritog_tff2`` does. Its stages are dynamic, so it
-also has a lowest input rate. At 25% edges it divides down to 0.965 MHz
-typical and 1.142 MHz slow, from power-up and from each state, and fails at
-0.958 and 1.134 MHz. That floor is set by the slow clock edge, about 250 ns
-long there: with 2% edges the cell divides at 0.958 and 1.134 MHz. The charge
-on the dynamic nodes holds for longer, but not without limit: with 5% edges
-it divides at 0.5 MHz typical, and with 25 ns edges it fails at 0.2 MHz at
-both corners. The row ``tspc2_divides_slowly`` of ``signoff/ritog.toml``
-holds the cell to 100 MHz, far above both floors, so it only catches a gross
-loss of the dynamic nodes (case 40 of the design review). The 25% figures
-come from bisections of the divide bench on the extracted netlist of commit
-83c69be, the others from single runs of the bench on that of commit a35c2cb,
-which differs only in which output inverter drives Q. The rates are
-given in ``doc/characterisation.rst``, Section 6.
+``ptap1`` under its rails as ``ritog_tff2`` does. While CLK is high, A and B
+are held by their charge alone, so the cell also has a lowest input rate. At
+25% edges it divides down to 0.830 MHz typical and 1.070 MHz slow, from
+power-up and from each state, and fails at 0.826 and 1.064 MHz (0.852 and
+0.848 MHz typical for ``ritog_tspc2_rot``, from power-up, and the same figures
+slow). That floor is set by the slow clock edge, 230 to 300 ns long there. Q
+falls as CLK passes mid-swing on its way down and comes back high within
+0.4 ns, and with 2% edges the cell divides at the failing rates. With 25 ns
+edges it divides at 0.2 MHz at both corners. Below that rate the bench's time
+step, a hundredth of the period, decides some runs, so no lower floor is
+given. The row ``tspc2_divides_slowly`` of ``signoff/ritog.toml`` holds the
+cell to 100 MHz, far above both floors, so it only catches a gross loss of the
+dynamic nodes (case 40 of the design review). The figures come from
+bisections and single runs of the divide bench on the extracted netlists of
+commit 3c59979. The maximum toggle rates are given in
+``doc/characterisation.rst``, Section 6.
 
 The output straps of Q and QN reach the Metal1 track at y = 1.26 um, so that
 each pin covers three track crossings (0.42, 0.84 and 1.26 um). Those upper

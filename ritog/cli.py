@@ -16,6 +16,7 @@ COMMANDS = {
     "bench":      ("ritog.characterise.benches",   "run a divide bench, alone or under signoff"),
     "rate":       ("ritog.characterise.benches",   "find a divider's maximum toggle rate and check it on a second path"),
     "powerup":    ("ritog.characterise.powerup",   "ramp the supply with the clock low and count Q's first edges"),
+    "running":    ("ritog.characterise.running",   "hold a divider's delay and slew tables to the cell on a running clock"),
     "wire":       ("ritog.wire",                   "report a routed net's parasitics against a hand estimate"),
     "placements": ("ritog.placements",             "compare the linear and rotated placements of the dividers"),
 }

@@ -80,8 +80,8 @@ module ritog_tspc2 (CLK, Q, QN);
   not (QN, state);
 
   specify
-    (posedge CLK => (Q : QN)) = (0.254, 0.254);
-    (posedge CLK => (QN : Q)) = (0.205, 0.201);
+    (posedge CLK => (Q : QN)) = (0.258, 0.254);
+    (posedge CLK => (QN : Q)) = (0.205, 0.204);
     $width (posedge CLK, 0.074);
     $width (negedge CLK, 0.086);
     $period (posedge CLK, 0.162);
@@ -124,8 +124,8 @@ module ritog_tspc2_rot (CLK, Q, QN);
   not (QN, state);
 
   specify
-    (posedge CLK => (Q : QN)) = (0.256, 0.256);
-    (posedge CLK => (QN : Q)) = (0.206, 0.202);
+    (posedge CLK => (Q : QN)) = (0.260, 0.256);
+    (posedge CLK => (QN : Q)) = (0.206, 0.206);
     $width (posedge CLK, 0.074);
     $width (negedge CLK, 0.086);
     $period (posedge CLK, 0.165);

@@ -24,6 +24,10 @@ MAX_LOAD     = 10e-15
 LOWER, UPPER = 0.2, 0.8
 
 HALF         = 1e-9        # between the clock edges of a table run
+
+# A first edge after the start nets misses the charge that earlier cycles leave on a dynamic cell's inner
+# nets (the TSPC's stack node X2), so a table run measures the second of two cycles
+TABLE_EDGES  = 8
 QUICK        = 50e-12      # edges that only lead up to a measurement
 SETTLED      = 0.1e-9      # after a settled start, before the first edge begins
 STEP         = 50e-12      # longest time step; the integration takes shorter ones at edges
@@ -223,10 +227,10 @@ def toggles(cell, k):
 # --------------------------------------------------------------
 
 def table_runs(cell, corner, folder, slew_at, starts):
-    """Four edges at the grid slew from the settled state 0 with the clock low, both outputs at each grid
-    load in turn: two toggles and two edges that switch no output, measured. [figures of each load]."""
+    """Two clock cycles at the grid slew from the settled state 0 with the clock low, both outputs at each
+    grid load in turn. Each arc keeps the figures of the second cycle. [figures of each load]."""
     slew_value = SLEWS[slew_at]
-    edges = [(0.5 * HALF + HALF * k, slew_value) for k in range(4)]
+    edges = [(0.5 * HALF + HALF * k, slew_value) for k in range(TABLE_EDGES)]
     end = edges[-1][0] + HALF
     runs = [(edges, end, {"q": load, "qn": load}) for load in LOADS]
     waves = simulate_each(cell, corner, folder, f"{cell.name} table runs, slew {slew_value:.3g} s, every load",

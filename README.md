@@ -25,10 +25,13 @@ of the kit's models and ngspice, and `make signoff` does the same first. The sea
 path, 1/(tCQ + tsu), lies more than 1.5 times away. `ritog bench divide_tff2`,
 `divide_tspc2`, `divide_tff2_rot` and `divide_tspc2_rot` are the divide benches
 that `signoff` runs for the specification's rows, and they run alone as well
-(`--rate`, `--slew`, `--from-state`). `ritog powerup ritog_tspc2` and
-`ritog powerup ritog_tspc2_rot` are the power-up benches of the TSPC dividers,
-run by `signoff` at three supply ramps and alone with `--corner` and `--ramp`. `make refresh` copies the rebuilt LEF and Liberty
-over the committed ones and writes `verilog/ritog.v` from the committed typical
+(`--rate`, `--slew`, `--from-state`). `ritog powerup ritog_tspc2` and `ritog
+powerup ritog_tspc2_rot` are the power-up benches of the TSPC dividers, run by
+`signoff` at three supply ramps and alone with `--corner` and `--ramp`. `ritog
+running ritog_tff2` (and each other divider) holds the Liberty's delay and slew
+tables to the cell on a running clock, under `signoff` at 500 MHz and 1 GHz and
+alone with `--rate`. `make refresh` copies the rebuilt LEF and Liberty over the
+committed ones and writes `verilog/ritog.v` from the committed typical
 Liberty. `make block` places and routes the test block of `doc/block.rst` and
 writes the report of the kit reference's feedback wire, and `make docs` copies
 that report into `doc/`.
