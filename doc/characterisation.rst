@@ -25,8 +25,11 @@ characterises on every run from a fresh clone.
 A divider is an ``ff`` group whose next state is the inverted state, clocked on
 the edge given for it in ``ritog/slices/__init__.py`` (the falling edge for
 ``ritog_tff2`` and the rising edge for ``ritog_tspc2``). It starts in state 0,
-which the nets under ``start`` in ``signoff/ritog.toml`` hold at power-up. The same nets set the state of every
-characterisation run.
+which the nets under ``start`` in ``signoff/ritog.toml`` hold at power-up. The
+same nets set the state of every characterisation run. State 0 at power-up
+is checked at the two corners only, in the nominal netlist. A divider has no
+reset, and ``ritog_tff2`` powers up in state 1 with typical devices at 1.08 V
+and 125 C, and in some mismatch samples at the slow corner.
 
 2 Grid and runs
 ===============
@@ -602,14 +605,14 @@ from CLK to Q rise at the smallest grid point of its typical Liberty (18.6 ps,
 
 The rotated placements brought two changes to the row cells. The master
 keeper's NMOS of ``ritog_tff2`` is 0.5 um wide, so that both placements settle
-in state 0 as VDD ramps (case 56 of the design review), and the output straps
-of ``ritog_tspc2`` reach a third Metal1 track and carry a Metal2 port (cases
-43 and 64). The Liberty of all four dividers at that point was made by ``make
-lib at commit 505ab64 with changes`` (its files named it) on 8 cores. Its main
-figures are given in the table below, with delays at the smallest grid point
-(10 ps, 1 fF) and the energy of a free-running clock cycle at 40 ps edges and
-4 fF from the characteriser's log of the same run. Areas are those of the
-outline.
+in state 0 as VDD ramps at both corners (case 56 of the design review), and the
+output straps of ``ritog_tspc2`` reach a third Metal1 track and carry a Metal2
+port (cases 43 and 64). The Liberty of all four dividers at that point was
+made by ``make lib at commit 505ab64 with changes`` (its files named it) on 8
+cores. Its main figures are given in the table below, with delays at the
+smallest grid point (10 ps, 1 fF) and the energy of a free-running clock cycle
+at 40 ps edges and 4 fF from the characteriser's log of the same run. Areas
+are those of the outline.
 
 .. list-table::
    :header-rows: 1

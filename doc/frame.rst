@@ -313,8 +313,8 @@ a row. ``joins`` names the lane wires and routed nets that join the halves.
   Both cells changed after that comparison, and both were signed off again:
   ``ritog_tspc2`` by its output straps and their Metal2 port (Section 5), and
   ``ritog_tff2`` by its master keeper's NMOS, widened from 0.30 to 0.50 um so
-  that both placements settle in state 0 as VDD ramps (case 56 of the design
-  review).
+  that both placements settle in state 0 as VDD ramps at both corners (case 56
+  of the design review).
 - The rotated placement puts the master in a lower row and the slave in an
   upper row, turned by 180 degrees, so that the rows share the VDD rail. The
   slave's terminals then lie over the master's in the same order, and every
