@@ -3,6 +3,7 @@
 # ==============================================================
 
 import argparse
+import math
 import os
 import sys
 import time
@@ -65,6 +66,24 @@ def under_signoff(name, environment):
         raise divider.CharacteriseError(f"signoff gave no usable {error}") from None
     cell = divider.read_cell(name, DIVIDERS[name], netlist=netlist)
     return divide.Setting(vdd, f'.include "{header}"', cell)
+
+
+def required(environment, name):
+    """A variable that signoff must give a command bench."""
+    if not environment.get(name):
+        raise divider.CharacteriseError(f"signoff gave no {name}")
+    return environment[name]
+
+
+def positive(text, source, quantity, unit):
+    """A finite number above zero, read from text that source gives."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise divider.CharacteriseError(f"{source} gives no {quantity} in {unit}: {text!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise divider.CharacteriseError(f"{source} gives a {quantity} of {value:g} {unit}, not above zero")
+    return value
 
 
 def state_of(text):

@@ -3,7 +3,6 @@
 # ==============================================================
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
@@ -37,17 +36,6 @@ def loop_net(cell):
     if not found:
         raise divider.CharacteriseError(f"{cell.name} has no net F; the power-up bench serves the TSPC dividers only")
     return found[0]
-
-
-def ramp_of(text, source):
-    """A supply ramp in seconds, finite and above zero."""
-    try:
-        ramp = float(text)
-    except (TypeError, ValueError):
-        raise divider.CharacteriseError(f"{source} gives no ramp in seconds: {text!r}") from None
-    if not math.isfinite(ramp) or ramp <= 0:
-        raise divider.CharacteriseError(f"{source} gives a ramp of {ramp:g} s; it must last some time")
-    return ramp
 
 
 def schedule(cell, ramp, rate=RATE, judged=JUDGED):
@@ -132,12 +120,6 @@ def powerup_run(setting, folder, ramp, net, rate=RATE):
 # ritog powerup
 # --------------------------------------------------------------
 
-def required(environment, name):
-    if not environment.get(name):
-        raise divider.CharacteriseError(f"signoff gave no {name}")
-    return environment[name]
-
-
 def powerup_main(argv=None):
     parser = argparse.ArgumentParser(prog="ritog powerup", description="ramp the supply with the clock low, then "
                                      "clock a TSPC divider; under signoff it reads SIGNOFF_HEADER, SIGNOFF_NETLIST, "
@@ -154,13 +136,13 @@ def powerup_main(argv=None):
             raise divider.CharacteriseError(f"{args.cell} is not a divider")
         if "SIGNOFF_HEADER" in environment:
             setting = benches.under_signoff(args.cell, environment)
-            ramp = ramp_of(environment.get("SIGNOFF_RAMP"), "SIGNOFF_RAMP")
-            folder = Path(required(environment, "SIGNOFF_DIR")) / "powerup"
+            ramp = benches.positive(environment.get("SIGNOFF_RAMP"), "SIGNOFF_RAMP", "ramp", "s")
+            folder = Path(benches.required(environment, "SIGNOFF_DIR")) / "powerup"
             where = environment.get("SIGNOFF_CORNER") or "signoff's corner"
         else:
             corner = kit.corner(args.corner)
             setting = benches.standalone(args.cell, corner)
-            ramp = ramp_of(args.ramp, "--ramp")
+            ramp = benches.positive(args.ramp, "--ramp", "ramp", "s")
             folder = Path(args.folder) / args.cell / corner.name / f"ramp_{ramp:g}"
             where = corner.name
         net = loop_net(setting.cell)

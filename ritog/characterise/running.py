@@ -409,23 +409,6 @@ def running(setting, library, rate, folder):
 # ritog running
 # --------------------------------------------------------------
 
-def required(environment, name):
-    if not environment.get(name):
-        raise divider.CharacteriseError(f"signoff gave no {name}")
-    return environment[name]
-
-
-def rate_of(text, source):
-    """A clock rate in Hz, finite and above zero."""
-    try:
-        rate = float(text)
-    except (TypeError, ValueError):
-        raise divider.CharacteriseError(f"{source} gives no rate in Hz: {text!r}") from None
-    if not math.isfinite(rate) or rate <= 0:
-        raise divider.CharacteriseError(f"{source} gives a rate of {rate:g} Hz")
-    return rate
-
-
 def corner_of(text):
     if not re.fullmatch(r"[A-Za-z0-9_.]+", text or "") or text.startswith("."):
         raise divider.CharacteriseError(f"signoff gave the corner {text!r}, which names no Liberty file")
@@ -449,12 +432,12 @@ def running_main(argv=None):
             raise divider.CharacteriseError(f"{args.cell} is not a divider")
         if "SIGNOFF_HEADER" in environment:
             setting = benches.under_signoff(args.cell, environment)
-            rate = rate_of(environment.get("SIGNOFF_RATE"), "SIGNOFF_RATE")
+            rate = benches.positive(environment.get("SIGNOFF_RATE"), "SIGNOFF_RATE", "rate", "Hz")
             where = corner_of(environment.get("SIGNOFF_CORNER"))
-            folder = Path(required(environment, "SIGNOFF_DIR")) / "running"
+            folder = Path(benches.required(environment, "SIGNOFF_DIR")) / "running"
         else:
             corner = kit.corner(args.corner)
-            rate = rate_of(args.rate, "--rate")
+            rate = benches.positive(args.rate, "--rate", "rate", "Hz")
             cell = divider.read_cell(args.cell, DIVIDERS[args.cell], netlist=args.netlist)
             setting = divide.Setting(corner.vdd, kit.header(corner), cell)
             where = corner.name
