@@ -246,9 +246,11 @@ Where every lead on the grid still serves, the search gives its lowest point
 
 Each delay is paired with the setup of the same sense of the data (a rising
 fed-back net with the setup of a rising input), and the sense whose sum is the
-longer gives the second path. ``make rate`` at commit f99ff39, on the
-extracted netlists of that commit and on 8 cores, gave the figures in the
-table below at the typical corner with 25% edges.
+longer gives the second path. The table below gives the figures at the
+typical corner with 25% edges. Those of ``ritog_tff2`` come from ``make rate``
+at commit f99ff39 on 8 cores, and those of the TSPC from ``ritog rate`` on the
+extracted netlists of commit 3c59979, which holds the keeper, run four at a
+time on 8 cores beside other runs.
 
 .. list-table::
    :header-rows: 1
@@ -259,37 +261,37 @@ table below at the typical corner with 25% edges.
      - ``ritog_tspc2_rot``
    * - Maximum toggle rate, 7-step search
      - 4.793 GHz
-     - 6.568 GHz
-     - 6.568 GHz
+     - 6.298 GHz
+     - 6.210 GHz
    * - tCQ, active CLK edge to the fed-back net
      - 161.5 ps
-     - 135.2 ps
-     - 136.7 ps
+     - 137.5 ps
+     - 138.6 ps
    * - tsu of the same sense
      - 11.2 ps
      - 1.0 ps, the bottom of its search
      - 1.0 ps, the bottom of its search
    * - Second path, 1/(tCQ + tsu)
      - 5.789 GHz
-     - 7.340 GHz
-     - 7.259 GHz
+     - 7.221 GHz
+     - 7.162 GHz
    * - Ratio of the two rates
      - 1.208
-     - 1.118
-     - 1.105
+     - 1.147
+     - 1.153
    * - Wall time of the run
      - 49 s
-     - 33 s
-     - 34 s
+     - 87 s
+     - 82 s
 
 In the TSPC the longer sum is that of F rising, whose setup at F_MASTER lies
 at the bottom of the search: the master still takes a rising F_MASTER 1.03 ps
 ahead of the clock's mid-swing, because the clock buffer delays CKI behind
 CLK, so that tsu is at most 1.03 ps and may be negative. F falls about 30 ps
 sooner than it rises (103.3 against 131.7 ps in the run of case 66 of the
-design review), and its setup of 5.1 ps does not make up the difference. The second path therefore lies about 10% above
-the search, which is also held back by the outputs' level windows (case 61 of
-the design review).
+design review), and its setup of 5.1 ps does not make up the difference. The
+second path therefore lies about 15% above the search, which is also held
+back by the outputs' level windows (case 61 of the design review).
 
 ``ritog powerup ritog_tspc2`` checks that a TSPC divider comes out of power-up
 in state 0 and divides from its first clock edge. The supply ramps linearly
