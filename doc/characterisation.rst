@@ -76,9 +76,9 @@ for the power-up run.
        or 1), from which the other runs start
    * - Table
      - 9, one a grid point, in 3 processes (one a slew, its loads in turn)
-     - two clock cycles (eight edges 1 ns apart) at the grid slew from
-       state 0 with the clock low, both outputs at the grid load, each arc
-       taken on the second cycle
+     - three toggles (six edges 1 ns apart) at the grid slew from state 0
+       with the clock low, both outputs at the grid load, each arc taken on
+       its last toggle
      - delay and slew of Q and QN, rise and fall; internal energy; clock
        energy; pin capacitance
    * - Pulse width
@@ -128,8 +128,8 @@ be read stops ``ritog lib``.
 
 The figures are defined as the table below gives them. Every entry that
 ``signoff``'s check arcs simulates again is defined as that check measures it,
-except that a delay, a slew and an output's energy are taken on the second
-clock cycle of a table run, not on the first edge after the start nets. The
+except that a delay, a slew and an output's energy are taken on a later
+toggle of a table run, not on the first edge after the start nets. The
 first edge misses the charge that earlier cycles leave on a dynamic cell's
 inner nets. In ``ritog_tspc2`` the evaluation of B leaves the stack node X2
 below 0 V, and B shares its charge at the next rising edge, which slows the
@@ -406,9 +406,9 @@ its ``max_capacitance`` (case 31 of the design review).
 ---------------
 
 The Liberty figures below are those of the committed files, made by ``make
-lib at commit 3c59979 with changes`` (the files name it, the changes being the
-second-cycle table runs of Section 2) on 8 cores, where ``ritog lib`` took
-188 s for the four dividers and both corners. Delays are given at the
+lib at commit 3f7b4be with changes`` (the files name it, the changes being the
+table runs of three toggles of Section 2) on 8 cores, where ``ritog lib`` took
+143 s for the four dividers and both corners. Delays are given at the
 smallest and the largest grid point.
 
 .. list-table::
@@ -448,12 +448,12 @@ smallest and the largest grid point.
      - 4.81 fF
      - 4.65 fF
    * - Energy a clock cycle at 40 ps and 4 fF, free-running / from the tables
-     - 99.89 / 99.55 fJ
-     - 80.31 / 79.94 fJ
+     - 99.89 / 99.54 fJ
+     - 80.31 / 79.92 fJ
 
-The keeper on F (``doc/frame.rst``, Section 5) and the second-cycle tables
+The keeper on F (``doc/frame.rst``, Section 5) and the later-toggle tables
 changed the cell's figures against the Liberty of commit bb571ac. The keeper
-loads F, and the second cycle adds the charge that X2 shares with B (Section
+loads F, and the later toggles add the charge that X2 shares with B (Section
 3), so in both placements the edges that follow a fall of F (Q rising, QN
 falling) are 5.6 to 10.1% later than before, against 2.6 to 4.5% for the
 other edges. The first edge after the start nets, which signoff's check arcs

@@ -554,7 +554,7 @@ landed, and each was repaired with a bench of its own.
    * - 70
      - The TSPC's tables came from the first edge after the start nets, up to 5.6% short of later edges at the slow corner.
      - moderate
-     - Table runs measure the second clock cycle.
+     - Table runs measure each arc on a later toggle.
      - Rows ``*_running_tables``.
 
 The last column of each table is kept up to date as the steps of the build order land.

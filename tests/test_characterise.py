@@ -760,12 +760,12 @@ def test_copies_lost_only_in_a_later_pass_keep_their_first_figure(monkeypatch):
 
 
 # --------------------------------------------------------------
-# Table runs measure the second cycle
+# Table runs measure after the first toggle
 # --------------------------------------------------------------
 
 def cycles_waves(first_delay, later_delay, edges):
-    """A rising-edge divider whose outputs follow each toggling edge by first_delay in the first cycle and by
-    later_delay after it, with 20 ps output ramps."""
+    """A rising-edge divider whose outputs follow its first toggling edge by first_delay and every later one
+    by later_delay, with 20 ps output ramps."""
     time = [k * 1e-12 for k in range(int(edges[-1][0] * 1e12) + 1000)]
     clock = [sum(VDD * (1 if k % 2 == 0 else -1) * min(max((t - middle + 10e-12) / 20e-12, 0.0), 1.0)
                  for k, (middle, _) in enumerate(edges)) for t in time]
@@ -775,7 +775,7 @@ def cycles_waves(first_delay, later_delay, edges):
         for k, (middle, _) in enumerate(edges):
             if k % 2:
                 continue
-            lag = first_delay if k < 4 else later_delay
+            lag = first_delay if k == 0 else later_delay
             share = min(max((t - middle - lag + 10e-12) / 20e-12, 0.0), 1.0)
             level += (1 if (k // 2) % 2 == 0 else -1) * VDD * share
         q.append(level)
@@ -783,11 +783,10 @@ def cycles_waves(first_delay, later_delay, edges):
                         "i(vvdd)": [0.0] * len(time), "i(vclk)": [0.0] * len(time)})
 
 
-def test_table_figures_keep_the_second_cycle():
+def test_table_figures_leave_out_the_first_toggle():
     edges = [(0.5 * divider.HALF + divider.HALF * k, 40e-12) for k in range(divider.TABLE_EDGES)]
     cell = divider.Cell("ritog_tspc2", NETLIST, ("CLK", "Q", "QN", "VDD", "VSS"), (), (), "rise")
     waves = cycles_waves(100e-12, 150e-12, edges)
     found = divider.table_figures(cell, kit.Corner("typ", "tt", VDD, 25.0), waves, edges, 1e-15, "case")
     for arc in (("Q", "rise"), ("Q", "fall"), ("QN", "rise"), ("QN", "fall")):
         assert found["delay"][arc] == pytest.approx(150e-12, abs=1e-12)
-    assert divider.TABLE_EDGES == 8
