@@ -267,17 +267,17 @@ FN's NMOS at 0.40 um a finger, the output driven from FN was high for 176 ps
 of its 400 ps period at 5 GHz and 25% edges, typical corner, and fell below
 90% of VDD inside the criterion's high window. The wider FN NMOS speeds the
 path that starts when F rises, so that output was then high for 195.7 ps and
-the other for 202.6 ps, before the keeper. Widening the output inverters as well skewed them too
-far the other way.
+the other for 202.6 ps, before the keeper. Widening the output inverters as
+well skewed them too far the other way.
 
 The slice is 46 sites wide (22.08 um), so a PMOS at one end lies more than
 LU.a allows from a tap beyond the other end, and it carries an ``ntap1`` and a
 ``ptap1`` under its rails as ``ritog_tff2`` does. While CLK is high, A and B
 are held by their charge alone, so the cell also has a lowest input rate. At
 25% edges it divides down to 0.830 MHz typical and 1.070 MHz slow, from
-power-up and from each state, and fails at 0.826 and 1.064 MHz (0.852 and
-0.848 MHz typical for ``ritog_tspc2_rot``, from power-up, and the same figures
-slow). That floor is set by the slow clock edge, 230 to 300 ns long there. Q
+power-up and from each state, and fails at 0.826 and 1.064 MHz.
+``ritog_tspc2_rot``, searched from power-up only, divides down to 0.852 MHz
+and fails at 0.848 MHz typical, with the row cell's figures slow. That floor is set by the slow clock edge, 230 to 300 ns long there. Q
 falls as CLK passes mid-swing on its way down and comes back high within
 0.4 ns, and with 2% edges the cell divides at the failing rates. With 25 ns
 edges it divides at 0.2 MHz at both corners. Below that rate the bench's time
@@ -311,7 +311,8 @@ a row. ``joins`` names the lane wires and routed nets that join the halves.
   synthesiser, both cells were compared with the GDS drawn before it by
   KLayout's ``LayoutDiff`` at commit b272df7, and both were identical.
   Both cells changed after that comparison, and both were signed off again:
-  ``ritog_tspc2`` by its output straps and their Metal2 port (Section 5), and
+  ``ritog_tspc2`` by its output straps and their Metal2 port and later by its
+  keeper (Section 5), and
   ``ritog_tff2`` by its master keeper's NMOS, widened from 0.30 to 0.50 um so
   that both placements settle in state 0 as VDD ramps at both corners (case 56
   of the design review).
