@@ -24,11 +24,7 @@ MAX_LOAD     = 10e-15
 LOWER, UPPER = 0.2, 0.8
 
 HALF         = 1e-9        # between the clock edges of a table run
-
-# A first edge after the start nets misses the charge that earlier cycles leave on a dynamic cell's inner
-# nets (the TSPC's stack node X2). A table run gives three toggles, so that each arc is measured on a
-# toggle that follows one of its own sense and one of the other
-TABLE_EDGES  = 6
+TABLE_EDGES  = 6           # three toggles
 QUICK        = 50e-12      # edges that only lead up to a measurement
 SETTLED      = 0.1e-9      # after a settled start, before the first edge begins
 STEP         = 50e-12      # longest time step; the integration takes shorter ones at edges
@@ -229,7 +225,9 @@ def toggles(cell, k):
 
 def table_runs(cell, corner, folder, slew_at, starts):
     """Three toggles at the grid slew from the settled state 0 with the clock low, both outputs at each grid
-    load in turn. Each arc keeps the figures of its last toggle. [figures of each load]."""
+    load in turn. Each arc keeps the figures of its last toggle, which follows one toggle of its own sense
+    and one of the other: a first edge after the start nets misses the charge that earlier cycles leave on
+    a dynamic cell's inner nets (the TSPC's stack node X2). [figures of each load]."""
     slew_value = SLEWS[slew_at]
     edges = [(0.5 * HALF + HALF * k, slew_value) for k in range(TABLE_EDGES)]
     end = edges[-1][0] + HALF
