@@ -550,11 +550,11 @@ landed, and each was repaired with a bench of its own.
      - With CLK low, power-up left F at 0.53 of VDD and Q gave a runt at the first edge. Verilog took x to 0 as an edge.
      - moderate
      - Keeper on F. The model toggles only where CLK changes between 0 and 1.
-     - Rows ``*_powerup_*``; ``tests/test_verilog_clock.py``.
+     - Rows ``*_powerup_*``; ``tests/test_verilog_clock.py``; faults ``tspc2_no_keeper`` and ``verilog_x_edge``.
    * - 70
      - The TSPC's tables came from the first edge after the start nets, up to 5.6% short of later edges at the slow corner.
      - moderate
      - Table runs measure each arc on a later toggle.
-     - Rows ``*_running_tables``.
+     - Rows ``*_running_tables``; faults ``tspc2_first_edge_lib`` and ``table_first_edge``.
 
 The last column of each table is kept up to date as the steps of the build order land.
